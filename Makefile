@@ -1,0 +1,32 @@
+# HEILA build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := ac dcgain noise power buffer startup tran trimstep
+
+.PHONY: all typical gmid test check signoff clean
+
+all: typical
+
+# figures at tt and the response plot
+typical: gmid
+	$(PYTHON) -m heila.report $(TYPICAL)
+
+gmid: build/gmid/tt.csv
+
+build/gmid/tt.csv: heila/gmid.py heila/sim.py
+	$(PYTHON) -m heila.gmid
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: gmid test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+"""Trim benches run by signoff as commands"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from heila import measure, sim, trim
+from heila.tester import NgspiceTester
+
+TARGET_HZ = 10e3
+BUTTERWORTH_5K_DB = -0.2633
+
+
+def conditions():
+    """Supply, temperature and input level of the row being judged."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as exc:
+        raise SystemExit(f"{exc.args[0]} is not set") from exc
+    level = os.environ.get("SIGNOFF_LEVEL", "mid")
+    levels = {"low": 0.3, "mid": 0.6, "high": vdd - 0.3}
+    if level not in levels:
+        raise SystemExit(f"unknown input level {level!r}")
+    return vdd, temp, levels[level]
+
+
+def production_trim(folder):
+    """The tester's sequence at 27 C and 1.2 V; codes reached are kept on failure."""
+    tester = NgspiceTester(os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", ""),
+                           folder / "trim")
+    try:
+        result = trim.trim(tester)
+    except trim.TrimError as error:
+        if error.os_code is None:
+            raise
+        print(f"trim failed: {error}")
+        print("trim_failed = 1")
+        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID
+    print(f"trim: os={result.os_code} fc={result.fc_code} after {result.readings} readings")
+    print(f"residue_mv = {result.offset_v * 1e3:.4f}")
+    print(f"step_mv = {result.step_v * 1e3:.4f}")
+    print("trim_failed = 0")
+    return result.os_code, result.fc_code
+
+
+def row_tester(folder, in_volts=0.6):
+    vdd, temp, _ = conditions()
+    return NgspiceTester(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         folder, temp=temp, vdd=vdd, in_volts=in_volts)
+
+
+def offset_bench(folder):
+    os_code, fc_code = production_trim(folder)
+    print(f"os_code = {os_code}")
+    print(f"fc_code = {fc_code}")
+
+    # correction change over the cutoff codes, at 27 C
+    trim_tester = NgspiceTester(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                folder / "fcshift")
+    correction = []
+    for fc in (0, trim.FC_MAX):
+        trim_tester.set_codes(os_code, fc)
+        trimmed = trim_tester.offset()
+        trim_tester.set_codes(trim.OS_MID, fc)
+        correction.append(trimmed - trim_tester.offset())
+    print(f"fc_shift_mv = {abs(correction[1] - correction[0]) * 1e3:.4f}")
+
+    # row conditions
+    tester = row_tester(folder / "row")
+    tester.set_codes(os_code, fc_code)
+    print(f"trimmed_mv = {abs(tester.offset()) * 1e3:.4f}")
+    readings = {}
+    for code in (0, trim.OS_MID, trim.OS_MAX):
+        tester.set_codes(code, trim.FC_MID)
+        readings[code] = tester.offset()
+    half_range = (readings[trim.OS_MAX] - readings[0]) / 2
+    if half_range <= 0:
+        print(f"dac_half_range_mv = {half_range * 1e3:.4f}")
+        raise SystemExit("offset DAC range is not positive")
+    print(f"raw_mv = {readings[trim.OS_MID] * 1e3:.4f}")
+    print(f"dac_half_range_mv = {half_range * 1e3:.4f}")
+    print(f"raw_fs_pct = {100 * readings[trim.OS_MID] / half_range:.3f}")
+
+
+def cutoff_bench(folder):
+    os_code, fc_code = production_trim(folder)
+    _, _, level = conditions()
+    tester = row_tester(folder / "row", in_volts=level)
+    tester.set_codes(os_code, fc_code)
+    freq, gain = tester.sweep(start=100.0, stop=1e6, per_decade=100)
+    corner = measure.corner_frequency(freq, gain)
+    print(f"os_code = {os_code}")
+    print(f"fc_code = {fc_code}")
+    print(f"f3db_khz = {corner / 1e3:.4f}")
+    print(f"error_pct = {abs(corner / TARGET_HZ - 1) * 100:.3f}")
+    shape = measure.gain_at(freq, gain, 5e3) - gain[0]
+    print(f"gain_5k_db = {shape:.4f}")
+    print(f"shape_5k_db = {abs(shape - BUTTERWORTH_5K_DB):.4f}")
+
+
+BENCHES = {"offset": offset_bench, "cutoff": cutoff_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / args.bench
+    try:
+        BENCHES[args.bench](folder)
+    except (trim.TrimError, sim.SimulationError, measure.MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+"""ngspice runs on the SG13G2 kit"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "ss_cold": dict(process="ss", vdd=1.08, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot": dict(process="ff", vdd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner="tt", mismatch=False, seed=1, vdd=None, temp=None):
+    """Model and corner lines, the same as signoff's header."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    models = KIT / "models"
+    tail = "_mismatch" if mismatch else ""
+    lines = [
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}{tail}",
+        f".lib {models}/cornerMOShv.lib mos_{c['process']}{tail}",
+        f".lib {models}/cornerRES.lib res_{c['res']}{tail}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}{tail}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}{tail}",
+        f".lib {models}/cornerDIO.lib dio_{c['process']}",
+        f".option seed={seed}",
+        f".temp {c['temp'] if temp is None else temp}",
+        f".param vdd={c['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {KIT / 'osdi' / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", timeout=1200):
+    """Run one deck in batch mode and return its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+            text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not installed") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{path} timed out after {timeout} s") from exc
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*Error|fatal", log, re.M | re.I):
+        raise SimulationError(f"ngspice failed on {path}, see {name}.log")
+    return log
+
+
+def figures(log):
+    """Every 'name = number' line of a log, last one wins."""
+    found = {}
+    for line in log.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def include_cells(*names):
+    """Include lines for the project's own subcircuits."""
+    return "".join(f".include {ROOT / 'spice' / (name + '.spice')}\n" for name in names)

@@ -1,0 +1,45 @@
+* heila_filter second-order gm-C low-pass
+
+.subckt heila_filter vdd vss in out fc3 fc2 fc1 fc0 os5 os4 os3 os2 os1 os0
+
+* bias, trim and gate biases
+xbias vdd vss fc0 fc1 fc2 fc3 nf ib_gm1 ib_gm2 ib_gm3 ib_dac ib_buf vgp1 vgp2 vgp3 vgpb rdy
++ heila_bias
+xdac vdd vss os0 os1 os2 os3 os4 os5 ib_dac trp trn heila_dac
+
+* input prefilter
+* A 150 kHz pole ahead of gm1's well keeps 1 MHz ripple out of the bulk-driven pair, where its
+* square-law part would shift the average, and off gm1's gate-bulk path into nf.
+xrpre in inw vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 9 uV of noise in the band
+xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF with the 0.8 pF well, a 150 kHz pole
+
+* integrators and damping
+xgm1 vdd vss inw nf n1 ib_gm1 vgp1 trp trn heila_gm
+xgm2 vdd vss n1 nf nf ib_gm2 vgp2 open2p open2n heila_gm
+xgm3 vdd vss nf n1 n1 ib_gm3 vgp3 open3p open3n heila_gm
+xc1 n1 vss cap_cmim w=74u l=74u $ 8.2 pF, wells of gm2 and gm3 make up the 10 pF node
+xc2 nf vss cap_cmim w=70u l=70u $ 7.4 pF, nf carries four wells and the replicas
+
+* output follower
+xbuf vdd vss nf out out ib_buf vgpb heila_buf
+
+* precharge while rdy is low
+xinv_p rdyb rdy vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter, drives six gates
+xinv_n rdyb rdy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+xpre1_n n1 rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ 10 pF in a few us, long against leakage
+xpre1_p n1 rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ passes the upper half of the range
+xpre2_n nf rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as on n1
+xpre2_p nf rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ as on n1
+xpre3_n out rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds out so the buffer's out well starts in range
+xpre3_p out rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ as on n1
+
+* wire load estimate
+cw_n1 n1 vss 20f
+cw_nf nf vss 30f
+cw_out out vss 20f
+cw_inw inw vss 10f
+cw_trp trp vss 5f
+cw_trn trn vss 5f
+cw_rdy rdy vss 5f
+
+.ends heila_filter

@@ -1,0 +1,32 @@
+HEILA ac response
+.include tb/common/macro.inc
+vsrc src 0 dc 0.6 ac 1
+vvdd vdd 0 {vdd}
+
+.control
+save v(out) v(in) v(xdut.vgp1) v(xdut.nf) i(vvdd)
+op
+let idd_ua = -i(vvdd)*1e6
+echo "idd_ua = $&idd_ua"
+
+* response at mid codes
+ac dec 40 10 10meg
+meas ac g_dc find vdb(out) at=10
+meas ac g_1m find vdb(out) at=1e6
+meas ac g_5k find vdb(out) at=5e3
+meas ac f_3db when vdb(out)=-3.0103 fall=1
+let atten = g_dc - g_1m
+echo "atten_1mhz_db = $&atten"
+let shape = g_5k - g_dc
+echo "gain_5k_db = $&shape"
+let f3 = f_3db/1000
+echo "f3db_khz = $&f3"
+
+* gate-net coupling at 1 MHz, R5
+meas ac vgp1_1m find vdb(xdut.vgp1) at=1e6
+meas ac nf_1m find vdb(xdut.nf) at=1e6
+echo "vgp1_coupling_db = $&vgp1_1m"
+echo "nf_1mhz_db = $&nf_1m"
+wrdata ac_response.dat vdb(out)
+.endc
+.end

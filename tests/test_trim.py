@@ -1,0 +1,91 @@
+"""Trim search known answers"""
+
+import math
+
+import pytest
+
+from heila import trim
+
+STEP = 0.32e-3
+
+
+class Die(trim.Tester):
+    """A die whose offset is linear in the code and whose cutoff is a Butterworth pole pair."""
+
+    def __init__(self, raw_codes=0.0, sign=1, cutoff_hz=10e3, fc_step=0.04, garble=()):
+        self.raw = raw_codes * STEP
+        self.sign = sign
+        self.cutoff_hz = cutoff_hz
+        self.fc_step = fc_step
+        self.garble = garble
+        self.codes = (trim.OS_MID, trim.FC_MID)
+
+    def set_codes(self, os_code, fc_code):
+        self.codes = (os_code, fc_code)
+
+    def offset(self):
+        if self.garble != ():
+            return self.garble
+        os_code, _ = self.codes
+        return self.raw + self.sign * (os_code - trim.OS_MID) * STEP
+
+    def gain_db(self, frequency):
+        _, fc_code = self.codes
+        corner = self.cutoff_hz * (1 + self.fc_step) ** (fc_code - trim.FC_MID)
+        return -10 * math.log10(1 + (frequency / corner) ** 4)
+
+
+@pytest.mark.parametrize("raw", [0.1, -0.1, 0.49, -0.49, 0.51, -0.51, 0.9, -0.9])
+def test_offset_ends_within_half_a_code(raw):
+    print(f"raw offset {raw:+.2f} code")
+    result = trim.trim(Die(raw_codes=raw))
+    assert abs(result.offset_v) <= 0.5 * STEP + 1e-12
+    assert result.os_code == trim.OS_MID - round(raw)
+
+
+def test_known_codes_both_signs():
+    assert trim.trim(Die(raw_codes=7.2)).os_code == 25
+    assert trim.trim(Die(raw_codes=-7.2)).os_code == 39
+
+
+def test_beyond_full_scale_fails():
+    with pytest.raises(trim.TrimError, match="rail"):
+        trim.trim(Die(raw_codes=40))
+    with pytest.raises(trim.TrimError, match="rail"):
+        trim.trim(Die(raw_codes=-40))
+
+
+def test_swapped_dac_sign_fails():
+    with pytest.raises(trim.TrimError):
+        trim.trim(Die(raw_codes=3.3, sign=-1))
+
+
+@pytest.mark.parametrize("reading", [float("nan"), float("inf"), "0.1", None, True])
+def test_garbled_reading_fails(reading):
+    with pytest.raises(trim.TrimError, match="unusable"):
+        trim.trim(Die(garble=reading))
+
+
+@pytest.mark.parametrize("cutoff, code", [(10e3, 8), (10e3 / 1.04 ** 3, 11), (10e3 * 1.04 ** 2, 6)])
+def test_cutoff_code(cutoff, code):
+    result = trim.trim(Die(cutoff_hz=cutoff))
+    assert result.fc_code == code
+    assert abs(result.gain_db - trim.TARGET_DB) < 0.1
+
+
+def test_cutoff_nearest_of_two():
+    # halfway in log between codes 8 and 9 leans to 9 by a hair
+    result = trim.trim(Die(cutoff_hz=10e3 / 1.04 ** 0.6))
+    assert result.fc_code == 9
+
+
+def test_cutoff_out_of_range_fails():
+    with pytest.raises(trim.TrimError, match="rail"):
+        trim.trim(Die(cutoff_hz=20e3))
+    with pytest.raises(trim.TrimError, match="rail"):
+        trim.trim(Die(cutoff_hz=5e3))
+
+
+def test_successive_approximation_finds_threshold():
+    for threshold in (0, 1, 17, 32, 63):
+        assert trim.successive_approximation(6, lambda c: c <= threshold) == threshold
