@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from heila import measure, sim, trim
-from heila.tester import NgspiceTester
+from heila.tester import NgspiceTester, power_up
 
 TARGET_HZ = 10e3
 BUTTERWORTH_5K_DB = -0.2633
@@ -37,12 +37,12 @@ def production_trim(folder):
             raise
         print(f"trim failed: {error}")
         print("trim_failed = 1")
-        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID
+        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID, tester
     print(f"trim: os={result.os_code} fc={result.fc_code} after {result.readings} readings")
     print(f"residue_mv = {result.offset_v * 1e3:.4f}")
     print(f"step_mv = {result.step_v * 1e3:.4f}")
     print("trim_failed = 0")
-    return result.os_code, result.fc_code
+    return result.os_code, result.fc_code, tester
 
 
 def row_tester(folder, in_volts=0.6):
@@ -52,13 +52,11 @@ def row_tester(folder, in_volts=0.6):
 
 
 def offset_bench(folder):
-    os_code, fc_code = production_trim(folder)
+    os_code, fc_code, trim_tester = production_trim(folder)
     print(f"os_code = {os_code}")
     print(f"fc_code = {fc_code}")
 
     # correction change over the cutoff codes, at 27 C
-    trim_tester = NgspiceTester(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                folder / "fcshift")
     correction = []
     for fc in (0, trim.FC_MAX):
         trim_tester.set_codes(os_code, fc)
@@ -67,10 +65,15 @@ def offset_bench(folder):
         correction.append(trimmed - trim_tester.offset())
     print(f"fc_shift_mv = {abs(correction[1] - correction[0]) * 1e3:.4f}")
 
+    trim_tester.set_codes(os_code, fc_code)
+    at_trim = trim_tester.offset()
+
     # row conditions
     tester = row_tester(folder / "row")
     tester.set_codes(os_code, fc_code)
-    print(f"trimmed_mv = {abs(tester.offset()) * 1e3:.4f}")
+    at_row = tester.offset()
+    print(f"trimmed_mv = {abs(at_row) * 1e3:.4f}")
+    print(f"drift_mv = {abs(at_row - at_trim) * 1e3:.4f}")
     readings = {}
     for code in (0, trim.OS_MID, trim.OS_MAX):
         tester.set_codes(code, trim.FC_MID)
@@ -85,7 +88,7 @@ def offset_bench(folder):
 
 
 def cutoff_bench(folder):
-    os_code, fc_code = production_trim(folder)
+    os_code, fc_code, _ = production_trim(folder)
     _, _, level = conditions()
     tester = row_tester(folder / "row", in_volts=level)
     tester.set_codes(os_code, fc_code)
@@ -100,16 +103,39 @@ def cutoff_bench(folder):
     print(f"shape_5k_db = {abs(shape - BUTTERWORTH_5K_DB):.4f}")
 
 
+def deck_bench(folder, deck):
+    """A plain deck whose operating point starts from a power-up of the same die."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    state = power_up(header, netlist, folder / "powerup", 0.6)
+    title, _, body = Path(deck).read_text().partition("\n")
+    text = (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+            + sim.state_lines(state.read_text()) + body)
+    log = sim.run(text, folder, Path(deck).stem)
+    if not sim.converged(log):
+        raise sim.SimulationError("operating point did not converge from the power-up state")
+    for name, value in sim.figures(log).items():
+        print(f"{name} = {value:.6g}")
+
+
 BENCHES = {"offset": offset_bench, "cutoff": cutoff_bench}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["deck"])
+    parser.add_argument("deck", nargs="?", help="with 'deck': the plain deck to run")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / args.bench
+    name = Path(args.deck).stem if args.bench == "deck" and args.deck else args.bench
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / name
     try:
-        BENCHES[args.bench](folder)
+        if args.bench == "deck":
+            if not args.deck:
+                raise SystemExit("deck needs the path of a deck")
+            deck_bench(folder, args.deck)
+        else:
+            BENCHES[args.bench](folder)
     except (trim.TrimError, sim.SimulationError, measure.MeasureError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ def deck(corner, device, length):
     sweeps = []
     for index, vsw in enumerate(VSW):
         # Forward bias of the source-bulk junction is a positive vsw for both types
-        bulk = source - sign * vsw
+        bulk = source + sign * vsw
         sweeps.append(
             f"alter vb dc = {bulk}\n"
             f"dc vg {source} {source + sign * 0.9} {sign * 0.01}\n"

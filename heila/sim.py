@@ -85,6 +85,31 @@ def figures(log):
     return found
 
 
+FREE_NETS = ("v(in)", "v(out)", "v(adc)")
+
+
+def state_lines(text, keyword=".nodeset"):
+    """Turn wrnodev's .ic lines into .nodeset or .ic lines for the macro's inner nets."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.match(r"^\.ic\s+(v\([^)]+\))\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not match:
+            raise SimulationError(f"unreadable saved state line: {line!r}")
+        # keep the macro's nets, since the bench's other nets are driven by sources
+        if "." in match.group(1) or match.group(1) in FREE_NETS:
+            lines.append(f"{keyword} {match.group(1)}={match.group(2)}")
+    if not lines:
+        raise SimulationError("saved state holds no node of the macro")
+    return "\n".join(lines) + "\n"
+
+
+def converged(log):
+    """The operating point came from Newton, not from the fallbacks that can mislead."""
+    return not re.search(r"gmin stepping failed|source stepping failed|Transient op started", log)
+
+
 def include_cells(*names):
     """Include lines for the project's own subcircuits."""
     return "".join(f".include {ROOT / 'spice' / (name + '.spice')}\n" for name in names)

@@ -17,23 +17,24 @@ xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF with the 0.8 pF well, a 150 kHz 
 xgm1 vdd vss inw nf n1 ib_gm1 vgp1 trp trn heila_gm
 xgm2 vdd vss n1 nf nf ib_gm2 vgp2 open2p open2n heila_gm
 xgm3 vdd vss nf n1 n1 ib_gm3 vgp3 open3p open3n heila_gm
-xc1 n1 vss cap_cmim w=74u l=74u $ 8.2 pF, wells of gm2 and gm3 make up the 10 pF node
-xc2 nf vss cap_cmim w=70u l=70u $ 7.4 pF, nf carries four wells and the replicas
+xc1a n1 vss cap_cmim w=64u l=64u $ 6.1 pF, two halves so each stays a regular MIM size
+xc1b n1 vss cap_cmim w=64u l=64u $ 12.3 pF with the wells of gm2 and gm3 make the 14 pF node
+xc2a nf vss cap_cmim w=62u l=62u $ 5.8 pF, two halves as on n1
+xc2b nf vss cap_cmim w=62u l=62u $ nf carries four wells and the replicas besides
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
 
 * precharge while rdy is low
-xinv_p rdyb rdy vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter, drives six gates
-xinv_n rdyb rdy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+xinv_p rdyb rdy vdd vdd sg13_lv_pmos w=0.5u l=0.15u ng=1 $ small inverter, drives six gates
+xinv_n rdyb rdy vss vss sg13_lv_nmos w=0.3u l=0.15u ng=1 $ small inverter
 xpre1_n n1 rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ 10 pF in a few us, long against leakage
 xpre1_p n1 rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ passes the upper half of the range
 xpre2_n nf rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as on n1
 xpre2_p nf rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ as on n1
-xpre3_n out rdyb in vss sg13_lv_nmos w=1u l=0.5u ng=1 $ holds out so the buffer's out well starts in range
-xpre3_p out rdy in vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ as on n1
 
 * wire load estimate
+cw_in in vss 50f
 cw_n1 n1 vss 20f
 cw_nf nf vss 30f
 cw_out out vss 20f

@@ -1,13 +1,13 @@
 HEILA two tones from power-up
 .include tb/common/macro.inc
 * 100 mV tones at 1 kHz and 100 kHz, whole periods from 1 ms to 3 ms
-vsrc src 0 dc 0.6 sin(0.6 0.1 1k) 
-vtone src2 src sin(0 0.1 100k)
+vsrc low 0 dc 0.6 sin(0.6 0.1 1k)
+vtone src low sin(0 0.1 100k)
 vvdd vdd 0 pwl(0 0 10u {vdd})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
 
 .control
-save v(out) v(src2) v(xdut.rdy) i(vvdd)
+save v(out) v(xdut.rdy) i(vvdd)
 tran 0.2u 3m 0 0.2u
 meas tran rdy_us when v(xdut.rdy)=0.6 rise=1
 let rdy_at = rdy_us*1e6

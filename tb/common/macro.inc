@@ -1,14 +1,8 @@
-* HEILA between its source and the ADC
-.include spice/heila_filter.spice
+* HEILA with its code pins driven from the supply
+.include tb/common/macro_core.inc
 .param os=32 fc=8
 
-* 10 kOhm source and the ADC's sampling capacitor
-rsrc src in 10k
-xdut vdd 0 in out fc3 fc2 fc1 fc0 os5 os4 os3 os2 os1 os0 heila_filter
-radc out adc 500
-xcadc adc 0 cap_cmim w=36.5u l=36.5u
-
-* code pins from the supply
+* code pins
 vfc0 fc0 0 {vdd*(floor(fc)-2*floor(fc/2))}
 vfc1 fc1 0 {vdd*(floor(fc/2)-2*floor(fc/4))}
 vfc2 fc2 0 {vdd*(floor(fc/4)-2*floor(fc/8))}

@@ -1,0 +1,223 @@
+* heila_buf block bench
+.param vsw0=0.2 hold_offset=10m
+
+* supplies, one a copy so that each copy's current reads alone
+vdda vdda 0 {vdd}
+vddb vddb 0 {vdd}
+vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
+vin inp 0 dc 0.6 ac 0
+vref vswref 0 {vsw0}
+
+* Sink each ib with an ideal source, where the bias block's mirror output will be.
+iiba iba 0 250n
+iibb ibb 0 250n
+iibc ibc 0 250n
+iibd ibd 0 250n
+
+* Track the wells with the gate bias, as the replica in heila_bias does. The control block
+* trims vshift until the pair's common source sits vsw0 above the wells.
+egp vgpx 0 inp 0 1
+vshift vgp vgpx -0.16
+
+* loop gain of the follower
+* Open the loop at inn, a well whose load on out is about 40 fF against the 2 pF. The
+* inductor closes the loop at DC, so the output rests where the follower puts it, and the
+* capacitor drives inn at AC. The loop gain is -v(outa)/v(inna).
+xa vdda 0 inp inna outa iba vgp heila_buf
+lbreak outa inna 1e12
+cbreak inna acin 1
+vac acin 0 dc 0 ac 1
+rloada outa adca 500
+xcloada adca 0 cap_cmim w=36.5u l=36.5u
+
+* follower with the ADC's sampling kick
+* Step a source behind the 2 pF by 0.3 V, as a sampling capacitor arriving 0.3 V away does.
+xb vddb 0 inp outb outb ibb vgp heila_buf
+rloadb outb adcb 500
+xcloadb adcb kick cap_cmim w=36.5u l=36.5u
+vkick kick 0 pwl(0 0 10u 0 10.01u 0.3 40u 0.3 40.01u 0)
+
+* followers held by the precharge switch until rdy rises, out starting at 0 V
+* Give each an input offset of one sign, so that the buffer pushes against the switch
+* as a die with that offset does.
+vosc inpc inp {hold_offset}
+xc vddc 0 inpc outc outc ibc vgp heila_buf
+rloadc outc adcc 500
+xcloadc adcc 0 cap_cmim w=36.5u l=36.5u
+xprecn outc rdyb holdc 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xprecp outc rdy holdc vddc sg13_lv_pmos w=2u l=0.5u ng=1
+vholdc holdc inp 0
+vosd inpd inp {-hold_offset}
+xd vddd 0 inpd outd outd ibd vgp heila_buf
+rloadd outd adcd 500
+xcloadd adcd 0 cap_cmim w=36.5u l=36.5u
+xpredn outd rdyb holdd 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xpredp outd rdy holdd vddd sg13_lv_pmos w=2u l=0.5u ng=1
+vholdd holdd inp 0
+vrdy rdy 0 pwl(0 0 20u 0 20.1u {vdd})
+vrdyb rdyb 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
+.ic v(outc)=0 v(adcc)=0 v(outd)=0 v(adcd)=0
+
+.control
+set noaskquit
+op
+let vswset = v(vswref)
+set vsw0v = "$&vswset"
+let topset = v(vddb) - 0.1
+set vtop = "$&topset"
+let highset = v(vddb) - 0.3
+set vhigh = "$&highset"
+set shiftv = -0.16
+
+* set the gate bias at 0.6 V
+repeat 6
+  alter vshift dc = $shiftv
+  op
+  let shiftset = $shiftv + $vsw0v - (v(xb.cs) - v(inp))
+  set shiftv = "$&shiftset"
+end
+alter vshift dc = $shiftv
+
+* output range of the follower, gates tracking the wells
+dc vin 0.02 $vtop 5m
+let err = 1e3*(v(outb) - v(inp))
+meas dc err_mid find err at=0.6
+let dev = abs(err - err_mid)
+* A range reaching the end of the sweep reads as that end.
+let out_low = 0.02
+let out_high = $vtop
+meas dc out_low when dev=1 fall=1
+meas dc out_high when dev=1 rise=last
+echo "out_low = $&out_low"
+echo "out_high = $&out_high"
+
+* figures at 0.3 V, 0.6 V and vdd - 0.3 V
+foreach vinv 0.3 0.6 $vhigh
+  if $vinv < 0.45
+    set level = low
+  else
+    if $vinv < 0.7
+      set level = mid
+    else
+      set level = high
+    end
+  end
+  alter vin dc = $vinv
+
+  * set the gate bias at this level
+  repeat 6
+    alter vshift dc = $shiftv
+    op
+    let shiftset = $shiftv + $vsw0v - (v(xb.cs) - v(inp))
+    set shiftv = "$&shiftset"
+  end
+  alter vshift dc = $shiftv
+
+  * operating point
+  op
+  let vgp_v = v(vgp)
+  let vsw_inp = v(xb.cs) - v(inp)
+  let vsw_inn = v(xb.cs) - v(outb)
+  let gm_b_us = 1e6 * @n.xb.xmp2.nsg13_lv_pmos[gmb]
+  let gmb_gm = @n.xb.xmp2.nsg13_lv_pmos[gmb] / @n.xb.xmp2.nsg13_lv_pmos[gm]
+  let tail_na = 1e9 * abs(@n.xb.xmpt.nsg13_lv_pmos[ids])
+  let sink_na = 1e9 * abs(@n.xb.xmn2.nsg13_lv_nmos[ids])
+  let stage2_na = 1e9 * abs(@n.xb.xmp6.nsg13_lv_pmos[ids])
+  let supply_ua = 1e6 * abs(i(vddb))
+  let follower_err_mv = 1e3 * (v(outb) - v(inp))
+  let fold_v = v(xb.fold2)
+  let stage1_v = v(xb.stage1)
+  let sinkgate_v = v(xb.sinkgate)
+  echo "vin_$level = $vinv"
+  echo "vgp_$level = $&vgp_v"
+  echo "vsw_inp_$level = $&vsw_inp"
+  echo "vsw_inn_$level = $&vsw_inn"
+  echo "gm_b_us_$level = $&gm_b_us"
+  echo "gmb_gm_$level = $&gmb_gm"
+  echo "tail_na_$level = $&tail_na"
+  echo "sink_na_$level = $&sink_na"
+  echo "stage2_na_$level = $&stage2_na"
+  echo "supply_ua_$level = $&supply_ua"
+  echo "follower_err_mv_$level = $&follower_err_mv"
+  echo "fold_v_$level = $&fold_v"
+  echo "stage1_v_$level = $&stage1_v"
+  echo "sinkgate_v_$level = $&sinkgate_v"
+
+  * loop gain
+  ac dec 20 1m 100meg
+  let loop = -v(outa)/v(inna)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  let dcgain_db = loopdb[0]
+  meas ac ugf when loopdb=0
+  meas ac ph_ugf find loopph at=ugf
+  let pm_deg = 180 + ph_ugf
+  let ugf_khz = ugf/1e3
+  echo "dcgain_db_$level = $&dcgain_db"
+  echo "ugf_khz_$level = $&ugf_khz"
+  echo "pm_deg_$level = $&pm_deg"
+
+  * noise of the follower, 10 Hz to 10 kHz
+  alter @vin[acmag] = 1
+  noise v(outb) vin dec 20 10 10k
+  let noise_uv = 1e6*onoise_total
+  echo "noise_uv_$level = $&noise_uv"
+  alter @vin[acmag] = 0
+
+  * kick and precharge hold
+  * Short the loop break here, because its 1e12 H stalls the time step.
+  alter lbreak = 1e-3
+  alter cbreak = 1e-12
+  tran 5n 70u 0 20n
+  alter lbreak = 1e12
+  alter cbreak = 1
+
+  * settling to 1 % of the kick, sinking at 10 us and sourcing at 40 us
+  meas tran settled_sink find v(adcb) at=39.9u
+  let err_sink = abs(v(adcb) - settled_sink)
+  let err_source = abs(v(adcb) - v(adcb)[length(v(adcb)) - 1])
+  meas tran tset_sink when err_sink=3m fall=last from=10u to=39.9u
+  meas tran tset_source when err_source=3m fall=last from=40u to=70u
+  let settle_sink_us = 1e6*(tset_sink - 10.01u)
+  let settle_source_us = 1e6*(tset_source - 40.01u)
+  echo "settle_sink_us_$level = $&settle_sink_us"
+  echo "settle_source_us_$level = $&settle_source_us"
+
+  * junction of the out well during the kick that pulls out down
+  * Take instants above 0.4 V from products, since a measure that never crosses fails.
+  let vswb = v(xb.cs) - v(outb)
+  meas tran vsw_kick_max max vswb from=10u to=70u
+  let kick_above = (vswb gt 0.4) * (time gt 40u)
+  let kick_last = vecmax(kick_above * time)
+  let kick_first = vecmin(kick_above * time + 1 - kick_above)
+  let kick_above_ns = 1e9*(kick_last - kick_first)*(kick_last gt 0)
+  echo "vsw_kick_max_$level = $&vsw_kick_max"
+  echo "vsw_kick_above_04_ns_$level = $&kick_above_ns"
+
+  * precharge hold and release
+  let vswc = v(xc.cs) - v(outc)
+  let vswd = v(xd.cs) - v(outd)
+  let last_c = vecmax((vswc gt 0.4) * time)
+  let last_d = vecmax((vswd gt 0.4) * time)
+  let vsw_above_04_ns = 1e9*(last_c*(last_c ge last_d) + last_d*(last_d gt last_c))
+  meas tran hold_src find i(vholdc) at=19.9u
+  meas tran hold_snk find i(vholdd) at=19.9u
+  meas tran vsw_after_c max vswc from=20.1u to=70u
+  meas tran vsw_after_d max vswd from=20.1u to=70u
+  meas tran endc find v(outc) at=69.9u
+  meas tran endd find v(outd) at=69.9u
+  let hold_source_ua = 1e6*hold_src
+  let hold_sink_ua = -1e6*hold_snk
+  let vsw_release_max = max(vsw_after_c, vsw_after_d)
+  let err_c = abs(endc - v(inpc)[0])
+  let err_d = abs(endd - v(inpd)[0])
+  let release_err_mv = 1e3*max(err_c, err_d)
+  echo "vsw_above_04_ns_$level = $&vsw_above_04_ns"
+  echo "hold_source_ua_$level = $&hold_source_ua"
+  echo "hold_sink_ua_$level = $&hold_sink_ua"
+  echo "vsw_release_max_$level = $&vsw_release_max"
+  echo "release_err_mv_$level = $&release_err_mv"
+end
+.endc
+.end
