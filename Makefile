@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all typical gmid test check signoff clean
+.PHONY: all typical gmid netlists test check signoff clean
 
 all: typical
 
@@ -13,6 +13,11 @@ typical: gmid
 	$(PYTHON) -m heila.report $(TYPICAL)
 
 gmid: build/gmid/tt.csv
+
+# regular netlists typed out by script
+netlists:
+	$(PYTHON) spice/gen_heila_gm.py
+	$(PYTHON) spice/gen_heila_dac.py
 
 build/gmid/tt.csv: heila/gmid.py heila/sim.py
 	$(PYTHON) -m heila.gmid

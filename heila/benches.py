@@ -51,19 +51,21 @@ def row_tester(folder, in_volts=0.6):
                          folder, temp=temp, vdd=vdd, in_volts=in_volts)
 
 
+def correction_shift(tester, os_code):
+    """How far the offset correction moves between the lowest and highest cutoff code."""
+    correction = []
+    for fc in (0, trim.FC_MAX):
+        tester.set_codes(os_code, fc)
+        trimmed = tester.offset()
+        tester.set_codes(trim.OS_MID, fc)
+        correction.append(trimmed - tester.offset())
+    return abs(correction[1] - correction[0])
+
+
 def offset_bench(folder):
     os_code, fc_code, trim_tester = production_trim(folder)
     print(f"os_code = {os_code}")
     print(f"fc_code = {fc_code}")
-
-    # correction change over the cutoff codes, at 27 C
-    correction = []
-    for fc in (0, trim.FC_MAX):
-        trim_tester.set_codes(os_code, fc)
-        trimmed = trim_tester.offset()
-        trim_tester.set_codes(trim.OS_MID, fc)
-        correction.append(trimmed - trim_tester.offset())
-    print(f"fc_shift_mv = {abs(correction[1] - correction[0]) * 1e3:.4f}")
 
     trim_tester.set_codes(os_code, fc_code)
     at_trim = trim_tester.offset()
@@ -88,8 +90,10 @@ def offset_bench(folder):
 
 
 def cutoff_bench(folder):
-    os_code, fc_code, _ = production_trim(folder)
+    os_code, fc_code, trim_tester = production_trim(folder)
     _, _, level = conditions()
+    if level == 0.6:
+        print(f"fc_shift_mv = {correction_shift(trim_tester, os_code) * 1e3:.4f}")
     tester = row_tester(folder / "row", in_volts=level)
     tester.set_codes(os_code, fc_code)
     freq, gain = tester.sweep(start=100.0, stop=1e6, per_decade=100)

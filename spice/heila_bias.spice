@@ -117,13 +117,15 @@ xreplicab vgpb vgpb replica_source nf sg13_lv_pmos w=2.5u l=2u ng=1 $ quarter of
 * Gate net decoupling
 * Use MIM, not MOS. A thin-oxide PMOS of 180 um2 with 1 V across it tunnels 7 nA at tt and
 * 25 nA at ff_hot into the net, more than the 21.9 nA of the gm3 replica.
-xdecap1 vgp1 vdd cap_cmim w=36.5u l=36.5u $ 2.0 pF
-xdecap2 vgp2 vdd cap_cmim w=36.5u l=36.5u $ 2.0 pF
-xdecap3 vgp3 vdd cap_cmim w=36.5u l=36.5u $ 2.0 pF
-xdecapb vgpb vdd cap_cmim w=36.5u l=36.5u $ 2.0 pF
+* Tie them to vss, since a capacitor to vdd lifts the gates, and with them every pair's
+* common source, above the precharged wells during a 1 us supply ramp.
+xdecap1 vgp1 vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecap2 vgp2 vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecap3 vgp3 vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecapb vgpb vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
 
 * Gate net hold at power-up
-* The decoupling lifts each vgp with vdd. Hold it at vss until the core has settled, then
+* Hold each vgp at vss until the core has settled, then
 * let the replica charge it from below, so that no pair's source rises above V_SW0.
 * Use two in series: at ff_hot one device alone leaks 1.6 nA, 7 % of the gm3 replica.
 xhold1_top vgp1 hold hold1_stack vss sg13_lv_nmos w=0.15u l=10u ng=1 $ long, low leakage when off

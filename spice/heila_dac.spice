@@ -1,4 +1,4 @@
-* heila_dac offset trim current DAC
+* heila_dac offset trim current DAC, typed out by gen_heila_dac.py
 .subckt heila_dac vdd vss os0 os1 os2 os3 os4 os5 ib trp trn
 
 * Reference

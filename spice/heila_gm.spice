@@ -1,4 +1,4 @@
-* heila_gm bulk-driven transconductor
+* heila_gm bulk-driven transconductor, typed out by gen_heila_gm.py
 .subckt heila_gm vdd vss inp inn out ib vgp trp trn
 
 * Reference and tail

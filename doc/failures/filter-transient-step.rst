@@ -1,0 +1,12 @@
+Transient stops at the precharge release
+========================================
+
+The power-up transient stopped with "timestep too small" at node in, first when the
+bias released the gate nets near 14 us and later at the rise of rdy near 100 us. Most
+currents in the macro are a few nA, well below ngspice's default absolute current
+tolerance of 1 pA per node, and the default truncation-error factor let the step grow
+across the edges of the delay chain.
+
+Every transient bench now runs with method=gear, reltol=1e-4, abstol=1e-15 and trtol=1.
+With these, 18 power-ups over the three corners, three mismatch seeds and two input
+levels all completed, against 2 to 6 failures for the other settings tried.

@@ -1,0 +1,91 @@
+"""Type out heila_gm.spice, whose long device stacks are regular"""
+
+import sys
+from pathlib import Path
+
+def stack(name, d, g, s, b, model, w, l, ng, n, prefix):
+    lines = []
+    nodes = [d] + [f"{prefix}{i}" for i in range(1, n)] + [s]
+    for i in range(n):
+        lines.append(f"x{name}{i+1} {nodes[i]} {g} {nodes[i+1]} {b} {model} w={w} l={l} ng={ng}")
+    return lines
+
+P, N = "sg13_lv_pmos", "sg13_lv_nmos"
+MIRROR_W, MIRROR_L, MIRROR_STACK = "1u", "8u", 2
+L = []
+a = L.append
+a("* heila_gm bulk-driven transconductor, typed out by gen_heila_gm.py")
+a(".subckt heila_gm vdd vss inp inn out ib vgp trp trn")
+a("")
+a("* Reference and tail")
+a("xref ib ib vdd vdd sg13_lv_pmos w=16u l=5u ng=4 $ gm/ID 28 at 6.25 nA/um, L 5u, table tt, four 25 nA fingers")
+a("xtail source ib vdd vdd sg13_lv_pmos w=48u l=5u ng=12 $ 3 x ib in reference fingers, weak inversion holds 300 nA down to 0.1 V")
+a("")
+a("* Input pair")
+a("xinputp trn vgp source inp sg13_lv_pmos w=40u l=10u ng=4 $ contract size, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt")
+a("xinputn trp vgp source inn sg13_lv_pmos w=40u l=10u ng=4 $ contract size, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt")
+a("")
+a("* Folding sinks")
+a("* 490 um2 stack of seven, gm/ID 14 at 225 nA, L 10u row at the stack's W/L, table tt")
+L += stack("sinka", "trn", "vbn", "vss", "vss", N, "7u", "10u", 3, 7, "sinka")
+a("* 490 um2 stack of seven, gm/ID 14 at 225 nA, L 10u row at the stack's W/L, table tt")
+L += stack("sinkb", "trp", "vbn", "vss", "vss", N, "7u", "10u", 3, 7, "sinkb")
+a("")
+a("* Regulated NMOS cascodes")
+a("* Regulate the cascodes, since sg13_lv_nmos has gds/ID near 0.5 /V even at L 10u and a plain")
+a("* cascode leaves the cell near 55 dB.")
+a("xcascodea mirror gatea trn vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 27 at 73 nA with 0.2 V of source bias, saturated at 0.1 V")
+a("xcascodeb out gateb trp vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 27 at 73 nA with 0.2 V of source bias, saturated at 0.1 V")
+a("")
+a("* Cascode amplifiers")
+a("xauxtaila auxa ib vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ one 25 nA reference finger")
+a("xauxsensea gatea trn auxa vdd sg13_lv_pmos w=4u l=10u ng=1 $ gm/ID 29 at 12.5 nA, the well at vdd raises V_SG to keep 0.2 V of V_SD")
+a("xauxrefa auxloada vref auxa vdd sg13_lv_pmos w=4u l=10u ng=1 $ matches the sense device")
+a("* two-device stack for output resistance, V_GS 0.13 V at 12.5 nA, table tt")
+L += stack("auxdioda", "auxloada", "auxloada", "vss", "vss", N, "2u", "10u", 1, 2, "auxdioda")
+a("* mirror of the diode stack")
+L += stack("auxloada", "gatea", "auxloada", "vss", "vss", N, "2u", "10u", 1, 2, "auxouta")
+a("xauxtailb auxb ib vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ one 25 nA reference finger")
+a("xauxsenseb gateb trp auxb vdd sg13_lv_pmos w=4u l=10u ng=1 $ gm/ID 29 at 12.5 nA, the well at vdd raises V_SG to keep 0.2 V of V_SD")
+a("xauxrefb auxloadb vref auxb vdd sg13_lv_pmos w=4u l=10u ng=1 $ matches the sense device")
+a("* two-device stack for output resistance, V_GS 0.13 V at 12.5 nA, table tt")
+L += stack("auxdiodb", "auxloadb", "auxloadb", "vss", "vss", N, "2u", "10u", 1, 2, "auxdiodb")
+a("* mirror of the diode stack")
+L += stack("auxloadb", "gateb", "auxloadb", "vss", "vss", N, "2u", "10u", 1, 2, "auxoutb")
+a("")
+a("* PMOS cascode mirror")
+a("* Keep the mirror devices small, because 240 um2 ones put the mirror pole near 30 kHz and")
+a("* 9 degrees of lag into gm at 10 kHz.")
+a("* 16 um2, gm/ID 10.5 at 73 nA, table tt")
+L += stack("mirrora", "draina", "mirror", "vdd", "vdd", P, MIRROR_W, MIRROR_L, 1, MIRROR_STACK, "mirrora")
+a("* 16 um2, gm/ID 10.5 at 73 nA, table tt")
+L += stack("mirrorb", "drainb", "mirror", "vdd", "vdd", P, MIRROR_W, MIRROR_L, 1, MIRROR_STACK, "mirrorb")
+a("xcascodepa mirror vcp draina vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 24 at 73 nA, saturated at 0.12 V")
+a("xcascodepb out vcp drainb vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 24 at 73 nA, saturated at 0.12 V")
+a("")
+a("* Sink bias")
+a("xbiasn vbn ib vdd vdd sg13_lv_pmos w=12u l=5u ng=3 $ three 25 nA reference fingers")
+a("* one sink finger at 75 nA, same density as the sinks")
+L += stack("diodn", "vbn", "vbn", "vss", "vss", N, "2.33u", "10u", 1, 7, "diodn")
+a("")
+a("* Fold reference")
+a("* Hold the folding nodes at vref, which follows the sink overdrive over corners where a")
+a("* plain V_GS would not.")
+a("xfollow vdd vbn vref vss sg13_lv_nmos w=10u l=10u ng=1 $ V_GS 0.13 V at 75 nA, vref tracks the sink overdrive")
+a("* one sink finger at 75 nA, same density as the sinks")
+L += stack("followsink", "vref", "vbn", "vss", "vss", N, "2.33u", "10u", 1, 7, "followsink")
+a("")
+a("* PMOS cascode bias")
+a("* stack of four, gm/ID 8 and V_SG 0.56 V at 75 nA leave 0.17 V across the mirror, table tt")
+L += stack("diodp", "vcp", "vcp", "vdd", "vdd", P, "1.5u", "10u", 1, 4, "diodp")
+a("* one sink finger at 75 nA, same density as the sinks")
+L += stack("biasp", "vcp", "vbn", "vss", "vss", N, "2.33u", "10u", 1, 7, "biasp")
+a("")
+a("* Wire loads")
+for net in ["source", "mirror", "gatea", "gateb", "vbn", "vref", "vcp", "draina", "drainb"]:
+    a(f"cw_{net} {net} vss 3f $ wire load estimate")
+a(".ends")
+folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+out = folder / "heila_gm.spice"
+out.write_text("\n".join(L) + "\n")
+print(f"wrote {out}")
