@@ -52,8 +52,10 @@ First review
      - The gate net of gm1 carries ``in`` to nf through the gate-bulk capacitances at
        1 MHz.
      - breaks attenuation_1mhz
-     - One gate net per pair with local decoupling, and a 150 kHz RC ahead of gm1's well.
-     - ``ac`` bench prints vgp1_coupling_db and nf_1mhz_db beside atten_1mhz_db.
+     - One gate net per pair with 2 pF of local decoupling, and a 150 kHz RC ahead of gm1's
+       well. This holds 59.9 dB at tt but gives 51.8 dB at ff_hot.
+     - ``ac`` bench prints vgp1_coupling_db and nf_1mhz_db beside atten_1mhz_db; the row is
+       open in ``signoff/pending``.
    * - R6
      - With 50 dB per cell, supply and temperature move each cell's zero-current output
        point and so the offset.
@@ -64,8 +66,10 @@ First review
      - A model that takes C1 and C2 from the MIM values alone predicts a cutoff 5 to 11 %
        high.
      - breaks model_cutoff
-     - The model takes the whole node capacitance from block runs.
-     - not yet covered, the model bench is not built.
+     - The model takes the whole node capacitance from block runs. The gate-bulk coupling
+       found in the filter (``doc/failures/filter-q-from-gate-coupling.rst``) must be in it
+       too.
+     - Not yet covered, the model bench is not built.
    * - R8
      - Closing the DC loop from out lets the ADC's sampling kicks pull the average.
      - breaks the offset in use
@@ -95,9 +99,9 @@ Second review
      - A fast fall of ``in`` from 0.9 V to 0.3 V leaves gm1's common source near 1 V while
        its ``in`` well drops, about 0.7 V of forward bias.
      - breaks the junction limit in use
-     - The 150 kHz prefilter slows the edge at the well only to about 1 us, which is not
-       enough against the tens of microseconds of nf.
-     - ``steps`` bench, project row step_junction.
+     - None yet. The 150 kHz prefilter slows the edge at the well only to about 1 us, and
+       the steps bench shows 534 mV at tt and 711 mV at ss_cold, so the case holds.
+     - ``steps`` bench, project row step_junction, open in ``signoff/pending``.
    * - S2
      - A 400 mVpp, 1 MHz ripple on ``in`` is rectified by gm_b's dependence on V_SW and
        shifts the average output by about 3.5 mV.
@@ -108,9 +112,11 @@ Second review
      - With ``in`` at 0.9 V, out starting at 0 V forward-biases the buffer's out well
        once its tail turns on.
      - breaks startup_junction
-     - out is precharged to ``in`` with n1 and nf while rdy is low.
+     - A switch on out fought the buffer and was removed. The gate-net decoupling now goes to
+       vss, which keeps the pairs' sources down during the ramp: 264 mV at tt. At ss_cold
+       the buffer pair still reaches 452 mV.
      - ``startup`` bench with vin_high, project rows startup_settle_high and
-       startup_junction_high.
+       startup_junction_high, the latter open in ``signoff/pending``.
    * - S4
      - Halving C2 moves the cutoff only 13 %, which the trim removes, and leaves a Q of
        0.59 that no row sees.
@@ -121,6 +127,7 @@ Second review
    * - S5
      - The replica gate-bias loops have no stability check.
      - hides an oscillation
-     - The replicas are biased open loop (a follower sets their common source), so there
-       is no loop to check.
-     - ``bias`` block bench reports the replica node and its settling.
+     - Does not apply to this design. Each replica is a diode-connected device whose source
+       sits on a source follower driven by nf, so no feedback amplifier makes the gate
+       biases.
+     - The ``tran`` and ``startup`` benches would show a ringing gate net in the output.

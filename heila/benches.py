@@ -19,11 +19,11 @@ def conditions():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as exc:
         raise SystemExit(f"{exc.args[0]} is not set") from exc
-    level = os.environ.get("SIGNOFF_LEVEL", "mid")
-    levels = {"low": 0.3, "mid": 0.6, "high": vdd - 0.3}
-    if level not in levels:
-        raise SystemExit(f"unknown input level {level!r}")
-    return vdd, temp, levels[level]
+    low = os.environ.get("SIGNOFF_VIN_LOW", "0") not in ("0", "")
+    high = os.environ.get("SIGNOFF_VIN_HIGH", "0") not in ("0", "")
+    if low and high:
+        raise SystemExit("vin_low and vin_high cannot both be set")
+    return vdd, temp, 0.3 if low else vdd - 0.3 if high else 0.6
 
 
 def production_trim(folder):

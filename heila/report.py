@@ -33,8 +33,8 @@ def run_bench(bench, corner):
     return figures
 
 
-def plot_response(corner, out):
-    data_path = sim.ROOT / f"build/signoff/heila.sim.ac/spec/ac/{corner}/ac_response.dat"
+def plot_response(corner, out, data_path=None):
+    data_path = data_path or sim.ROOT / f"build/signoff/heila.sim.ac/spec/ac/{corner}/ac/ac_response.dat"
     data = np.loadtxt(data_path, ndmin=2)
     import matplotlib
     matplotlib.use("Agg")

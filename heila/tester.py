@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -144,7 +145,7 @@ class NgspiceTester(trim.Tester):
 
 
 def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
-    """Ramp the supply, keep the final state as .nodeset lines; returns their file."""
+    """Ramp the supply and return the file of its final state, with rdy checked high."""
     folder = Path(folder)
     title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
     body = body.replace(".end\n", "")
@@ -156,7 +157,11 @@ def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
     deck = (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
             + body + overrides + ".end\n")
     sim.run(deck, folder, "powerup")
-    return folder / "powerup.ic"
+    state = folder / "powerup.ic"
+    ready = re.search(r"^\.ic v\(xdut\.rdy\) = ([-+0-9.eE]+)", state.read_text(), re.M)
+    if not ready or float(ready.group(1)) < 0.5:
+        raise sim.SimulationError(f"{state}: rdy is still low at the end of the power-up")
+    return state
 
 
 def from_environment(folder=None):

@@ -9,7 +9,7 @@ let worst = 0
 foreach code 0 15
   alterparam fc = $code
   reset
-  tran 1u 400u
+  tran 1u 400u 0 1u uic
   meas tran iavg avg i(vvdd) from=300u to=400u
   let uw = -iavg*1e6*v(vdd)[length(v(vdd))-1]
   echo "power fc=$code: $&uw uW"

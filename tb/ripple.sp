@@ -8,7 +8,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(out) v(in)
-tran 20n 350u 0 20n
+tran 20n 350u 0 20n uic
 meas tran quiet avg v(out) from=200u to=250u
 meas tran loud avg v(out) from=300u to=350u
 let shift_mv = abs(loud - quiet)*1e3

@@ -4,8 +4,8 @@ HEILA power-up
 vsrc src 0 dc {vin_high ? vdd-0.3 : 0.3}
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vramp ramp 0 {tramp}
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
-.tran 0.5u {tramp+1.5m} 0 1u
+.options method=gear reltol=1e-5 abstol=1e-15 trtol=1
+.tran 0.5u {tramp+1.5m} 0 1u uic
 
 .control
 save v(out) v(ramp) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.rdy)

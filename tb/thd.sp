@@ -6,7 +6,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(out) i(vvdd)
-tran 0.5u 4m 0 0.5u
+tran 0.5u 4m 0 0.5u uic
 linearize v(out)
 wrdata thd_out.dat v(out)
 echo "done = 1"

@@ -8,7 +8,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(out) v(xdut.rdy) i(vvdd)
-tran 0.2u 3m 0 0.2u
+tran 0.2u 3m 0 0.2u uic
 meas tran rdy_us when v(xdut.rdy)=0.6 rise=1
 let rdy_at = rdy_us*1e6
 echo "rdy_us = $&rdy_at"

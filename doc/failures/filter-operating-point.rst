@@ -8,9 +8,12 @@ switches closed, and an .ac from there showed a cutoff of 94 kHz. A partial .nod
 not help, and a change of a single offset code defeated Newton even from the exact state
 of the neighbouring code.
 
-Every small-signal bench now starts from a real power-up. A 200 us supply-ramp transient
-writes its final state with wrnodev, and the analysis deck loads that state as .nodeset
-lines, from which Newton converges at once. The production tester's back end carries the
+Every small-signal bench now starts from a real power-up. A 300 us supply-ramp transient
+from zero (uic, so no operating point is solved first) writes its final state with
+wrnodev, the bench checks that rdy is high in it, and the analysis deck loads that state as
+.nodeset lines, from which Newton converges at once. A 200 us ramp was too short at
+ss_cold, where rdy rises at about 170 us and the gate nets were still settling. The production tester's back end carries the
 state to each new code by ramping the code pins over 2 us and settling for 40 us, and only
 then solves the operating point. Any log that shows gmin stepping failing or a transient
-operating point is rejected as a failed simulation.
+operating point is rejected as a failed simulation. The transient benches start from zero
+with uic for the same reason.

@@ -6,7 +6,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4 abstol=1e-15 trtol=1
 
 .control
-tran 0.5u 200u 0 1u
+tran 0.5u 300u 0 1u uic
 wrnodev powerup.ic
 .endc
 .end
