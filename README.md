@@ -85,9 +85,9 @@ prints `signoff/pending`. The datasheet is `doc/datasheet.md`, the design review
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, and the filter level |
+| `spice/` | one subcircuit a block and the filter level; heila_gm and heila_dac are typed out by the generators beside them, the others are hand-written |
 | `tb/` | plain ngspice benches of the filter; `tb/blocks/` holds the block benches |
 | `heila/` | gm/ID tables, the trim procedure, its ngspice back end and the benches' measurements |
 | `signoff/` | the locked limits, the project's configuration and the list of open items |
-| `tests/` | unit tests of the trim and the measurements |
+| `tests/` | unit tests of the trim, the measurements, the gm/ID tables and the generators |
 | `doc/` | the datasheet, the design review and the design failures |
