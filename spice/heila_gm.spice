@@ -6,8 +6,8 @@ xref ib ib vdd vdd sg13_lv_pmos w=16u l=5u ng=4 $ gm/ID 28 at 6.25 nA/um, L 5u, 
 xtail source ib vdd vdd sg13_lv_pmos w=48u l=5u ng=12 $ 3 x ib in reference fingers, weak inversion holds 300 nA down to 0.1 V
 
 * Input pair
-xinputp trn vgp source inp sg13_lv_pmos w=40u l=10u ng=4 $ contract size, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt
-xinputn trp vgp source inn sg13_lv_pmos w=40u l=10u ng=4 $ contract size, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt
+xinputp trn vgp source inp sg13_lv_pmos w=40u l=10u ng=4 $ size matched by the replica in heila_bias, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt
+xinputn trp vgp source inn sg13_lv_pmos w=40u l=10u ng=4 $ size matched by the replica in heila_bias, gm/ID 27 and gmb/ID 5.9 at 0.2 V forward V_SW, table tt
 
 * Folding sinks
 * 490 um2 stack of seven, gm/ID 14 at 225 nA, L 10u row at the stack's W/L, table tt

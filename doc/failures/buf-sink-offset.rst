@@ -8,5 +8,5 @@ and its mismatch reaches the input through the small bulk transconductance, so a
 NMOS sink added about 2.3 mV on its own.
 
 The sinks now have 600 um2 each and the sigma is 3.4 mV over 30 samples. The input pair
-of the contract's size, 20 um2 per device, gives about 2.6 mV of that, so the remainder
+of the size its replica is matched to, 20 um2 per device, gives about 2.6 mV of that, so the remainder
 cannot be removed inside the block.

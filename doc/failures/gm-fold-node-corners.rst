@@ -3,7 +3,7 @@ Folding node voltage over corners
 
 The first regulated cascodes used a single NMOS common-source amplifier, so each folding
 node sat at that device's V_GS. It was 0.24 V at tt and 0.32 V at ss_cold, above the 0.3 V
-that the contract allows for trp and trn and too high for a 0.3 V output, and it fell at
+that the offset DAC needs at trp and trn and too high for a 0.3 V output, and it fell at
 ff_hot while the sinks' saturation voltage rose. A V_GS follows the NMOS threshold, whereas
 the sinks need a voltage that follows their overdrive.
 
