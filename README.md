@@ -48,7 +48,7 @@ their reasons, in `signoff/pending`.
 | buffer phase margin into 500 Ohm and 2 pF (buffer) | 72.1 deg | 69.3 deg (ff_hot) | 60 deg | met |
 | start-up settling after a 1 us ramp (startup) | 26 us | 35 us (ss_cold) | 500 us | met |
 | largest V_SW during power-up (startup) | 227 mV | 761 mV (ss_cold) | 400 mV | open |
-| offset after trim, 20 mismatch samples (offset) | | 7.85 mV | 1.5 mV | open |
+| offset after trim, 20 mismatch samples (offset) | | 7.85 mV, one run of 240 failed | 1.5 mV | open |
 | untrimmed offset, mean + 3 sigma of the DAC range (offset) | | about 260 % | 75 % | open |
 | THD, 400 mVpp at 1 kHz (thd, stretch) | -61.8 dBc | | -50 dBc | met |
 | average shift under 400 mVpp 1 MHz ripple (ripple) | 0.10 mV | 0.27 mV (ff_hot) | 0.3 mV | met |
@@ -61,9 +61,9 @@ The AC response at tt with mid codes, from the ac bench:
 
 ![AC response](doc/img/ac_response.png)
 
-A whole `signoff run` takes about 55 minutes on 8 cores, most of it in the 252 offset runs,
-each of which repeats the production trim. CI aims at 30 minutes and does not meet that
-yet.
+`.ci/run` took 2986 s (50 minutes) on 8 cores in a fresh clone, most of it in the 252
+offset runs, each of which repeats the production trim. CI aims at 30 minutes and does not
+meet that yet.
 
 ## Commands
 
