@@ -10,3 +10,7 @@ across the edges of the delay chain.
 Every transient bench now runs with method=gear, reltol=1e-4, abstol=1e-15 and trtol=1.
 With these, 18 power-ups over the three corners, three mismatch seeds and two input
 levels all completed, against 2 to 6 failures for the other settings tried.
+
+The fix is not complete. The start-up bench needed reltol=1e-5 for its 1 ms ramps, and in
+the CI run one of the tester's 40 us code-change transients (ss_cold, 85 C, 1.08 V,
+mismatch sample 4) still stopped at node in, so the offset rows read not measured there.
