@@ -4,15 +4,22 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all typical gmid netlists test check signoff clean
+.PHONY: all setup typical gmid netlists test check signoff clean
 
 all: typical
 
+# python packages, once a change of requirements.txt
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
 # figures at tt and the response plot
-typical: gmid
+typical: setup gmid
 	$(PYTHON) -m heila.report $(TYPICAL)
 
-gmid: build/gmid/tt.csv
+gmid: setup build/gmid/tt.csv
 
 # regular netlists typed out by script
 netlists:
@@ -22,7 +29,7 @@ netlists:
 build/gmid/tt.csv: heila/gmid.py heila/sim.py
 	$(PYTHON) -m heila.gmid
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -26,10 +26,8 @@ def conditions():
     return vdd, temp, 0.3 if low else vdd - 0.3 if high else 0.6
 
 
-def production_trim(folder):
+def production_trim(tester):
     """The tester's sequence at 27 C and 1.2 V; codes reached are kept on failure."""
-    tester = NgspiceTester(os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", ""),
-                           folder / "trim")
     try:
         result = trim.trim(tester)
     except trim.TrimError as error:
@@ -37,18 +35,20 @@ def production_trim(folder):
             raise
         print(f"trim failed: {error}")
         print("trim_failed = 1")
-        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID, tester
+        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID
     print(f"trim: os={result.os_code} fc={result.fc_code} after {result.readings} readings")
     print(f"residue_mv = {result.offset_v * 1e3:.4f}")
     print(f"step_mv = {result.step_v * 1e3:.4f}")
     print("trim_failed = 0")
-    return result.os_code, result.fc_code, tester
+    return result.os_code, result.fc_code
 
 
-def row_tester(folder, in_volts=0.6):
-    vdd, temp, _ = conditions()
-    return NgspiceTester(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         folder, temp=temp, vdd=vdd, in_volts=in_volts)
+def die_tester(folder):
+    """One die in one ngspice session, powered up at 27 C and 1.2 V for the trim."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return NgspiceTester(header, netlist, folder / "die")
 
 
 def correction_shift(tester, os_code):
@@ -63,23 +63,26 @@ def correction_shift(tester, os_code):
 
 
 def offset_bench(folder):
-    os_code, fc_code, trim_tester = production_trim(folder)
-    print(f"os_code = {os_code}")
-    print(f"fc_code = {fc_code}")
+    vdd, temp, _ = conditions()
+    tester = die_tester(folder)
+    try:
+        os_code, fc_code = production_trim(tester)
+        print(f"os_code = {os_code}")
+        print(f"fc_code = {fc_code}")
+        tester.set_codes(os_code, fc_code)
+        at_trim = tester.offset()
 
-    trim_tester.set_codes(os_code, fc_code)
-    at_trim = trim_tester.offset()
-
-    # row conditions
-    tester = row_tester(folder / "row")
-    tester.set_codes(os_code, fc_code)
-    at_row = tester.offset()
-    print(f"trimmed_mv = {abs(at_row) * 1e3:.4f}")
-    print(f"drift_mv = {abs(at_row - at_trim) * 1e3:.4f}")
-    readings = {}
-    for code in (0, trim.OS_MID, trim.OS_MAX):
-        tester.set_codes(code, trim.FC_MID)
-        readings[code] = tester.offset()
+        # row conditions
+        tester.move_to(temp=temp, vdd=vdd)
+        at_row = tester.offset()
+        print(f"trimmed_mv = {abs(at_row) * 1e3:.4f}")
+        print(f"drift_mv = {abs(at_row - at_trim) * 1e3:.4f}")
+        readings = {}
+        for code in (trim.OS_MID, 0, trim.OS_MAX):
+            tester.set_codes(code, trim.FC_MID)
+            readings[code] = tester.offset()
+    finally:
+        tester.close()
     half_range = (readings[trim.OS_MAX] - readings[0]) / 2
     if half_range <= 0:
         print(f"dac_half_range_mv = {half_range * 1e3:.4f}")
@@ -90,13 +93,17 @@ def offset_bench(folder):
 
 
 def cutoff_bench(folder):
-    os_code, fc_code, trim_tester = production_trim(folder)
-    _, _, level = conditions()
-    if level == 0.6:
-        print(f"fc_shift_mv = {correction_shift(trim_tester, os_code) * 1e3:.4f}")
-    tester = row_tester(folder / "row", in_volts=level)
-    tester.set_codes(os_code, fc_code)
-    freq, gain = tester.sweep(start=100.0, stop=1e6, per_decade=100)
+    vdd, temp, level = conditions()
+    tester = die_tester(folder)
+    try:
+        os_code, fc_code = production_trim(tester)
+        if level == 0.6:
+            print(f"fc_shift_mv = {correction_shift(tester, os_code) * 1e3:.4f}")
+        tester.set_codes(os_code, fc_code)
+        tester.move_to(temp=temp, vdd=vdd, in_volts=level)
+        freq, gain = tester.sweep(start=100.0, stop=1e6, per_decade=100)
+    finally:
+        tester.close()
     corner = measure.corner_frequency(freq, gain)
     print(f"os_code = {os_code}")
     print(f"fc_code = {fc_code}")

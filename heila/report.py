@@ -11,26 +11,43 @@ import numpy as np
 from heila import sim
 
 CONFIG = "signoff/heila.toml"
-LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
+LINE = re.compile(r"^(\w+) (\S+)((?: [^:]*)?): (.*)$")
+ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def parse_runs(text, bench, corner):
+    """Every run that signoff sim printed for a bench at a corner, as (conditions, figures)."""
+    runs = []
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) != bench or match.group(2) != corner:
+            continue
+        figures = {}
+        for item in match.group(4).split(", "):
+            found = ITEM.match(item.strip())
+            if not found:
+                raise ReportError(f"{bench} {corner}: unreadable figure {item!r} in {line!r}")
+            figures[found.group(1)] = found.group(2)
+        runs.append((match.group(3).strip() or "-", figures))
+    if not runs:
+        raise ReportError(f"bench {bench} printed no figures at {corner}")
+    return runs
 
 
 def run_bench(bench, corner):
-    """One signoff sim run; its figures by name."""
+    """One signoff sim run at nominal mismatch; every run it printed."""
     print(f"report: {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                           cwd=sim.ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name.strip()] = value.strip()
-    if done.returncode != 0 or not figures:
+    if done.returncode != 0:
         print(text, file=sys.stderr)
-        raise SystemExit(f"report: bench {bench} gave no figures")
-    return figures
+        raise ReportError(f"signoff sim {bench} failed")
+    return parse_runs(text, bench, corner)
 
 
 def plot_response(corner, out, data_path=None):
@@ -62,10 +79,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = sim.ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    lines = ["| bench | figure | value |", "|---|---|---|"]
+    lines = ["| bench | conditions | figure | value |", "|---|---|---|---|"]
     for bench in args.benches:
-        for name, value in run_bench(bench, args.corner).items():
-            lines.append(f"| {bench} | {name} | {value} |")
+        for conditions, figures in run_bench(bench, args.corner):
+            for name, value in figures.items():
+                lines.append(f"| {bench} | {conditions} | {name} | {value} |")
         if bench == "ac":
             plot_response(args.corner, out / "ac_response.png")
     table = "\n".join(lines) + "\n"

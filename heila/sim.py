@@ -3,17 +3,33 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 ROOT = Path(__file__).resolve().parent.parent
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
-    "ss_cold": dict(process="ss", vdd=1.08, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_hot": dict(process="ff", vdd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs"),
-}
+LIMITS = ROOT / "signoff" / "heila.limits.toml"
+
+
+def read_corners(path=LIMITS):
+    """The corners of the locked limits, each with its process, supply, temperature and passives."""
+    try:
+        with open(path, "rb") as stream:
+            corners = tomllib.load(stream)["corner"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
+        raise SimulationError(f"no corners in {path}: {exc}") from exc
+    table = {}
+    for corner in corners:
+        try:
+            table[corner["name"]] = dict(process=corner["process"], vdd=corner["vdd"],
+                                         temp=corner["temp"], res=corner.get("res", "typ"),
+                                         cap=corner.get("cap", "typ"), hbt=corner.get("hbt", "typ"))
+        except KeyError as exc:
+            raise SimulationError(f"{path}: corner without {exc.args[0]}") from exc
+    return table
+
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
@@ -22,6 +38,9 @@ NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+CORNERS = read_corners()
 
 
 def header(corner="tt", mismatch=False, seed=1, vdd=None, temp=None):
@@ -81,7 +100,10 @@ def figures(log):
     for line in log.splitlines():
         match = NUMBER.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as exc:
+                raise SimulationError(f"unreadable figure line: {line!r}") from exc
     return found
 
 

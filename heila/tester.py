@@ -8,85 +8,178 @@ from pathlib import Path
 import numpy as np
 
 from heila import sim, trim
+from heila.session import Session
 
 IN_V = 0.6
-SETTLE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 trtol=1"
-SETTLE_US = 40
+READ_OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-7"
+LOGIC_MARGIN = 0.1
+STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def logic_levels(os_code, fc_code, vdd):
+    """Voltage of every inverter output inside the macro for a pair of codes."""
+    levels = {}
+    for bit in range(trim.OS_BITS):
+        value = os_code >> bit & 1
+        levels[f"xdut.xdac.osbar{bit}"] = vdd * (1 - value)
+        levels[f"xdut.xdac.ostrue{bit}"] = vdd * value
+    for bit in range(trim.FC_BITS):
+        levels[f"xdut.xbias.fc{bit}_bar"] = vdd * (1 - (fc_code >> bit & 1))
+    return levels
+
+
+LOGIC_NAME = re.compile(r"bar|true|sel")
+
+
+def read_state(text):
+    """wrnodev's lines as {net: volts}; a line that is not one fails."""
+    state = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = STATE_LINE.match(line)
+        if not match:
+            raise sim.SimulationError(f"unreadable saved state line: {line!r}")
+        state[match.group(1)] = float(match.group(2))
+    if not any("." in net for net in state):
+        raise sim.SimulationError("saved state holds no node of the macro")
+    return state
 
 
 def filter_bench(in_volts, os_code, fc_code):
     """The macro between a 10 kOhm source and the ADC's 2 pF, code pins from vdd or 0."""
-    return (f"vsrc src 0 dc {in_volts} ac 1\n"
+    return (f"vsrc src 0 dc {{vin}} ac 1\n"
             "vvdd vdd 0 {vdd}\n"
             f".include {sim.ROOT / 'tb' / 'common' / 'macro.inc'}\n"
-            f".param os={os_code} fc={fc_code}\n")
+            f".param vin={in_volts} os={os_code} fc={fc_code}\n")
 
 
 class NgspiceTester(trim.Tester):
-    """Runs the whole filter for each reading, in one sample's mismatch draw."""
+    """One die in one ngspice session: a power-up transient, then readings by .op and .ac."""
 
-    def __init__(self, header, netlist, folder, temp=27.0, vdd=1.2, in_volts=IN_V, state=None):
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.folder = Path(folder)
-        self.temp = temp
-        self.vdd = vdd
-        self.in_volts = in_volts
-        self.codes = (trim.OS_MID, trim.FC_MID)
-        self.runs = 0
+    def __init__(self, header, netlist, folder, temp=27.0, vdd=1.2, in_volts=IN_V):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise trim.TrimError(f"missing {path}")
-        if state:
-            self.state, self.state_codes = Path(state), (trim.OS_MID, trim.FC_MID)
-        else:
-            print(f"tester: power-up at {self.temp} C, {self.vdd} V, in {self.in_volts} V", flush=True)
-            self.state = power_up(self.header, self.netlist, self.folder, self.in_volts,
-                                  self.temp, self.vdd)
-            self.state_codes = (trim.OS_MID, trim.FC_MID)
+        self.folder = Path(folder)
+        self.temp, self.vdd, self.in_volts = temp, vdd, in_volts
+        self.codes = (trim.OS_MID, trim.FC_MID)
+        self.loaded = None
+        self.circuit = None
+        self.decks = 0
+        self.session = Session(self.folder)
+        self.power_up()
 
-    def deck(self, body, title, drive_codes=True):
+    def close(self):
+        self.session.close()
+
+    def power_up(self):
+        """Ramp the supply at the present conditions and load the reading deck from its end."""
+        print(f"tester: power-up at {self.temp} C, {self.vdd} V, in {self.in_volts} V", flush=True)
+        title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
+        deck = (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+                + body.replace(".end\n", "")
+                + f".param vin={self.in_volts}\n.temp {self.temp}\n.param vdd={self.vdd}\n.end\n")
+        (self.folder / "powerup.sp").write_text(deck)
+        self.source("powerup.sp")
+        state = read_state((self.folder / "powerup.ic").read_text())
+        if state.get("xdut.rdy", 0.0) < 0.5 * self.vdd:
+            raise sim.SimulationError(f"{self.folder}: rdy is still low at the end of the power-up")
+        self.load(state)
+
+    def load(self, state):
+        """Source a static deck whose nodesets are a saved state, the logic at the codes' levels."""
+        self.decks += 1
+        name = f"die{self.decks:02d}.sp"
         os_code, fc_code = self.codes
-        bench = filter_bench(self.in_volts, os_code, fc_code)
-        if not drive_codes:
-            bench = bench.replace("macro.inc", "macro_core.inc")
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                + bench
-                + f".temp {self.temp}\n.param vdd={self.vdd}\n"
-                + sim.state_lines(self.state.read_text())
-                + body + ".end\n")
+        levels = logic_levels(os_code, fc_code, self.vdd)
+        self.logic = {}
+        lines = [f"tester die at {self.temp} C, {self.vdd} V", f".include {self.header}",
+                 f".include {self.netlist}", filter_bench(self.in_volts, os_code, fc_code).strip(),
+                 f".temp {self.temp}", f".param vdd={self.vdd}", f".options {READ_OPTIONS}"]
+        for net, volts in state.items():
+            if "." not in net:
+                continue
+            if net in levels:
+                index = len(self.logic)
+                self.logic[net] = f"logic{index}"
+                lines.append(f".param logic{index}={levels[net]}")
+                lines.append(f".nodeset v({net})={{logic{index}}}")
+            elif LOGIC_NAME.search(net.rpartition(".")[2]):
+                raise sim.SimulationError(f"no logic level is known for {net}")
+            else:
+                lines.append(f".nodeset v({net})={volts:.6g}")
+        missing = set(levels) - set(self.logic)
+        if missing:
+            raise sim.SimulationError(f"logic nets missing from the saved state: {sorted(missing)}")
+        (self.folder / name).write_text("\n".join(lines) + "\n.end\n")
+        self.source(name)
+        self.loaded = self.codes
 
-    def follow_codes(self):
-        """Carry the saved state to new codes by ramping the code pins, then let it settle."""
-        if self.codes == self.state_codes:
+    def source(self, name):
+        """Replace the session's circuit; the same seed draws the same mismatch again."""
+        self.session.send((["remcirc"] if self.circuit else []) + [f"source {name}"])
+        self.circuit = name
+
+    def apply_codes(self):
+        """Carry the loaded deck to the present codes, logic nodesets with them."""
+        if self.loaded == self.codes:
             return
-        self.runs += 1
-        name = f"move{self.runs:03d}"
-        lines = ["vmove move 0 pwl(0 0 2u 1)"]
-        pins = [("os", k, self.state_codes[0], self.codes[0]) for k in range(trim.OS_BITS)]
-        pins += [("fc", k, self.state_codes[1], self.codes[1]) for k in range(trim.FC_BITS)]
-        for kind, bit, old, new in pins:
-            start_level, end_level = old >> bit & 1, new >> bit & 1
-            # the bench's own source for this pin is replaced below
-            lines.append(f"b{kind}{bit} {kind}{bit} 0 v = {self.vdd}*({start_level}"
-                         f"+({end_level - start_level})*v(move))")
-        body = ("\n".join(lines) + f"\n.options {SETTLE_OPTIONS}\n"
-                f".control\ntran 0.2u {SETTLE_US}u 0 0.5u\nwrnodev {name}.ic\necho \"done = 1\"\n.endc\n")
-        deck = self.deck(body, "tester code change by continuation", drive_codes=False)
-        log = sim.run(deck, self.folder, name)
-        if not sim.converged(log):
-            raise sim.SimulationError(f"{name}: continuation to os={self.codes[0]} "
-                                      f"fc={self.codes[1]} did not converge")
-        self.state, self.state_codes = self.folder / f"{name}.ic", self.codes
+        os_code, fc_code = self.codes
+        commands = [f"alterparam os={os_code}", f"alterparam fc={fc_code}"]
+        levels = logic_levels(os_code, fc_code, self.vdd)
+        commands += [f"alterparam {param}={levels[net]}" for net, param in self.logic.items()]
+        self.session.send(commands + ["reset"])
+        self.loaded = self.codes
 
-    def run(self, body, title):
-        self.follow_codes()
-        self.runs += 1
-        name = f"reading{self.runs:03d}"
-        log = sim.run(self.deck(body, title), self.folder, name)
-        if not sim.converged(log):
-            raise sim.SimulationError(f"{name}: operating point did not converge from the settled state")
-        return log
+    def check_logic(self):
+        """Every inverter output must sit at its code's level, or the solution is another state."""
+        levels = logic_levels(*self.codes, self.vdd)
+        names = {f"l{k}": net for k, net in enumerate(self.logic)}
+        values = self.session.values(list(names), [f'echo "{key} = $&v({net})"'
+                                                  for key, net in names.items()])
+        for key, net in names.items():
+            if abs(values[key] - levels[net]) > LOGIC_MARGIN * self.vdd:
+                raise sim.SimulationError(f"{net} at {values[key]:.3f} V, expected {levels[net]:.2f} V "
+                                          f"at os={self.codes[0]} fc={self.codes[1]}")
+
+    def move_to(self, temp=None, vdd=None, in_volts=None):
+        """New supply, temperature or input, reached by DC sweeps from the present solution."""
+        self.apply_codes()
+        self.session.send(["op"])
+        target = {"vdd": self.vdd if vdd is None else vdd,
+                  "temp": self.temp if temp is None else temp,
+                  "in": self.in_volts if in_volts is None else in_volts}
+        try:
+            for name in ("vdd", "in", "temp"):
+                self.sweep_condition(name, target[name])
+        except sim.SimulationError as error:
+            print(f"tester: no path from the previous conditions ({error}); powering up again",
+                  flush=True)
+            self.temp, self.vdd, self.in_volts = target["temp"], target["vdd"], target["in"]
+            self.power_up()
+
+    def sweep_condition(self, name, value):
+        """Walk one condition to a value in small DC steps, then reload the die from there."""
+        present = {"vdd": self.vdd, "temp": self.temp, "in": self.in_volts}[name]
+        if abs(value - present) < 1e-9:
+            return
+        source, step = {"vdd": ("vvdd", 0.02), "temp": ("temp", 5.0), "in": ("vsrc", 0.05)}[name]
+        count = max(1, math.ceil(abs(value - present) / step))
+        # Each point starts from the one before it, which a fresh .op cannot do
+        self.session.send([f"dc {source} {present:.6g} {value:.6g} {(value - present) / count:.9g}",
+                           "wrnodev present.ic", "destroy all"])
+        state = read_state((self.folder / "present.ic").read_text())
+        if name == "vdd":
+            self.vdd = value
+        elif name == "temp":
+            self.temp = value
+        else:
+            self.in_volts = value
+        self.load(state)
+        self.operating_point()
 
     def set_codes(self, os_code, fc_code):
         if not (0 <= os_code <= trim.OS_MAX and 0 <= fc_code <= trim.FC_MAX):
@@ -94,17 +187,16 @@ class NgspiceTester(trim.Tester):
         self.codes = (os_code, fc_code)
 
     def offset(self):
-        values = self.operating_point()
-        return values["out_v"] - values["in_v"]
+        return self.operating_point()["offset_v"]
 
     def operating_point(self):
-        body = (".control\nop\n"
-                "echo \"in_v = $&v(in)\"\necho \"out_v = $&v(out)\"\n"
-                "echo \"supply_a = $&i(vvdd)\"\n.endc\n")
-        values = sim.figures(self.run(body, "tester operating point"))
-        for name in ("in_v", "out_v", "supply_a"):
-            if name not in values:
-                raise trim.TrimError(f"operating point gave no {name}")
+        self.apply_codes()
+        # echo keeps six digits, so take the difference inside ngspice
+        values = self.session.values(
+            ["in_v", "out_v", "offset_v", "supply_a"],
+            ["op", "let offset_v = v(out) - v(in)", 'echo "in_v = $&v(in)"', 'echo "out_v = $&v(out)"',
+             'echo "offset_v = $&offset_v"', 'echo "supply_a = $&i(vvdd)"'])
+        self.check_logic()
         # A zero-current bias would still give an answer, so reject it
         if -values["supply_a"] < 1e-6:
             raise trim.TrimError(f"bias did not start: supply {-values['supply_a']:.3g} A")
@@ -115,37 +207,34 @@ class NgspiceTester(trim.Tester):
 
     def response(self, frequencies):
         """Gain in dB against the reference tone, one entry per frequency."""
+        self.operating_point()
         points = [trim.REFERENCE_HZ] + list(frequencies)
-        body = ".control\n"
+        commands = []
         for k, frequency in enumerate(points):
-            body += f"ac lin 1 {frequency} {frequency}\nlet g{k} = vdb(out)\necho \"gain{k} = $&g{k}\"\n"
-        body += ".endc\n"
-        values = sim.figures(self.run(body, "tester tone gain"))
+            commands += [f"ac lin 1 {frequency} {frequency}", f"let gain{k} = db(v(out))",
+                         f'echo "gain{k} = $&gain{k}"']
+        values = self.session.values([f"gain{k}" for k in range(len(points))], commands)
         gains = []
-        for k in range(len(points)):
-            if f"gain{k}" not in values or not math.isfinite(values[f"gain{k}"]):
-                raise trim.TrimError(f"no gain reading at {points[k]} Hz")
+        for k, point in enumerate(points):
+            if not math.isfinite(values[f"gain{k}"]):
+                raise trim.TrimError(f"no gain reading at {point} Hz")
             gains.append(values[f"gain{k}"])
         return [g - gains[0] for g in gains[1:]]
 
     def sweep(self, start=10.0, stop=10e6, per_decade=40):
         """A whole .ac sweep of v(out) as (frequency, dB)."""
-        self.follow_codes()
-        self.runs += 1
-        name = f"sweep{self.runs:03d}"
-        body = (f".control\nac dec {per_decade} {start} {stop}\n"
-                f"wrdata {name}.dat vdb(out)\necho \"done = 1\"\n.endc\n")
-        log = sim.run(self.deck(body, "tester sweep"), self.folder, name)
-        if not sim.converged(log):
-            raise sim.SimulationError(f"{name}: operating point did not converge from the settled state")
-        data = np.loadtxt(self.folder / f"{name}.dat")
+        self.operating_point()
+        self.decks += 1
+        name = f"sweep{self.decks:02d}.dat"
+        self.session.send([f"ac dec {per_decade} {start} {stop}", f"wrdata {name} vdb(out)"])
+        data = np.loadtxt(self.folder / name)
         if data.ndim != 2 or data.shape[1] < 2:
-            raise trim.TrimError(f"{name}.dat: no sweep")
+            raise trim.TrimError(f"{name}: no sweep")
         return data[:, 0], data[:, 1]
 
 
 def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
-    """Ramp the supply and return the file of its final state, with rdy checked high."""
+    """Ramp the supply in a batch run and return the file of its final state, rdy checked high."""
     folder = Path(folder)
     title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
     body = body.replace(".end\n", "")
@@ -158,8 +247,8 @@ def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
             + body + overrides + ".end\n")
     sim.run(deck, folder, "powerup")
     state = folder / "powerup.ic"
-    ready = re.search(r"^\.ic v\(xdut\.rdy\) = ([-+0-9.eE]+)", state.read_text(), re.M)
-    if not ready or float(ready.group(1)) < 0.5:
+    ready = read_state(state.read_text()).get("xdut.rdy", 0.0)
+    if ready < 0.5:
         raise sim.SimulationError(f"{state}: rdy is still low at the end of the power-up")
     return state
 

@@ -1,0 +1,135 @@
+"""Parsing of the tester's back end and the report"""
+
+import io
+from pathlib import Path
+
+import pytest
+
+from heila import report, sim, trim
+from heila.session import FAILURE, Session
+from heila.tester import logic_levels, read_state
+
+CASES = Path(__file__).parent / "cases"
+
+
+# saved states
+
+def test_state_known_answer():
+    state = read_state((CASES / "powerup_state.ic").read_text())
+    assert state["xdut.n1"] == pytest.approx(0.5995)
+    assert state["in"] == pytest.approx(0.6)
+    assert state["xdut.rdy"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text", [
+    ".ic v(xdut.n1) = 0.5\n.ic v(xdut.n2) 0.3\n",
+    ".ic v(xdut.n1) = half\n",
+    ".ic v(in) = 0.6\n",
+    "",
+])
+def test_state_garbled_or_empty_fails(text):
+    with pytest.raises(sim.SimulationError):
+        read_state(text)
+
+
+# logic levels
+
+def test_logic_levels_follow_the_bits():
+    levels = logic_levels(0b000101, 0b0010, 1.2)
+    assert levels["xdut.xdac.ostrue0"] == 1.2 and levels["xdut.xdac.osbar0"] == 0
+    assert levels["xdut.xdac.ostrue1"] == 0 and levels["xdut.xdac.osbar1"] == 1.2
+    assert levels["xdut.xdac.ostrue2"] == 1.2
+    assert levels["xdut.xbias.fc1_bar"] == 0 and levels["xdut.xbias.fc0_bar"] == 1.2
+
+
+def test_logic_levels_bit_order():
+    low, high = logic_levels(1, 0, 1.0), logic_levels(trim.OS_MID, 0, 1.0)
+    assert low["xdut.xdac.ostrue0"] == 1.0 and low["xdut.xdac.ostrue5"] == 0
+    assert high["xdut.xdac.ostrue0"] == 0 and high["xdut.xdac.ostrue5"] == 1.0
+
+
+# session answers
+
+class Answers(Session):
+    """A session whose ngspice answers are typed in."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.folder = Path(".")
+        self.count = 0
+
+    def send(self, commands, timeout=None):
+        self.count += 1
+        failure = FAILURE.search(self.answer)
+        if failure:
+            raise sim.SimulationError(self.answer[failure.start():].splitlines()[0])
+        return self.answer
+
+
+def test_values_known_answer():
+    session = Answers("ngspice 3 -> op\noffset_v = 1.25e-03\nsupply_a = -8.4e-06\n")
+    values = session.values(["offset_v", "supply_a"], ["op"])
+    assert values == {"offset_v": pytest.approx(1.25e-3), "supply_a": pytest.approx(-8.4e-6)}
+
+
+@pytest.mark.parametrize("answer", [
+    "supply_a = -8.4e-06\n",
+    "offset_v = 1.2.5e-03\nsupply_a = -8.4e-06\n",
+    "offset_v =\nsupply_a = -8.4e-06\n",
+])
+def test_values_missing_or_garbled_fails(answer):
+    with pytest.raises(sim.SimulationError):
+        Answers(answer).values(["offset_v", "supply_a"], ["op"])
+
+
+@pytest.mark.parametrize("answer", [
+    "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\noffset_v = 1e-3\n",
+    "Note: Transient op started\noffset_v = 1e-3\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.4e-05\n",
+    "Error: unknown parameter\n",
+])
+def test_failed_analyses_fail(answer):
+    with pytest.raises(sim.SimulationError):
+        Answers(answer).values(["offset_v"], ["op"])
+
+
+def test_plain_notes_pass():
+    answer = "Note: Starting dynamic gmin stepping\noffset_v = 2e-3\n"
+    assert Answers(answer).values(["offset_v"], ["op"])["offset_v"] == pytest.approx(2e-3)
+
+
+# report lines
+
+def test_report_keeps_every_run():
+    runs = report.parse_runs((CASES / "signoff_sim_noise.txt").read_text(), "noise", "tt")
+    assert [conditions for conditions, _ in runs] == ["temp=27.0", "temp=85.0"]
+    assert runs[0][1]["in_uvrms"] == "159.2"
+    assert runs[1][1]["in_uvrms"] == "169.4"
+
+
+def test_report_other_corner():
+    runs = report.parse_runs((CASES / "signoff_sim_noise.txt").read_text(), "noise", "ss_cold")
+    assert runs == [("temp=27.0", {"in_uvrms": "201.5", "out_uvrms": "200.2"})]
+
+
+@pytest.mark.parametrize("text", ["", "noise tt temp=27.0: in_uvrms 159.2\n", "ac tt: atten=60\n"])
+def test_report_missing_or_garbled_fails(text):
+    with pytest.raises(report.ReportError):
+        report.parse_runs(text, "noise", "tt")
+
+
+# corners
+
+def test_corners_from_limits():
+    assert sim.CORNERS["ss_cold"]["temp"] == -40
+    assert sim.CORNERS["ff_hot"]["vdd"] == pytest.approx(1.32)
+    assert sim.CORNERS["tt"]["res"] == "typ"
+
+
+def test_corners_missing_file_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.read_corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \"tt\"\nvdd = \n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_corners(garbled)
