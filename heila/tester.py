@@ -78,16 +78,10 @@ class NgspiceTester(trim.Tester):
     def power_up(self):
         """Ramp the supply at the present conditions and load the reading deck from its end."""
         print(f"tester: power-up at {self.temp} C, {self.vdd} V, in {self.in_volts} V", flush=True)
-        title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
-        deck = (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                + body.replace(".end\n", "")
-                + f".param vin={self.in_volts}\n.temp {self.temp}\n.param vdd={self.vdd}\n.end\n")
+        deck = powerup_deck(self.header, self.netlist, self.in_volts, self.temp, self.vdd)
         (self.folder / "powerup.sp").write_text(deck)
         self.source("powerup.sp")
-        state = read_state((self.folder / "powerup.ic").read_text())
-        if state.get("xdut.rdy", 0.0) < 0.5 * self.vdd:
-            raise sim.SimulationError(f"{self.folder}: rdy is still low at the end of the power-up")
-        self.load(state)
+        self.load(ready_state(self.folder / "powerup.ic"))
 
     def load(self, state):
         """Source a static deck whose nodesets are a saved state, the logic at the codes' levels."""
@@ -233,24 +227,32 @@ class NgspiceTester(trim.Tester):
         return data[:, 0], data[:, 1]
 
 
-def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
-    """Ramp the supply in a batch run and return the file of its final state, rdy checked high."""
-    folder = Path(folder)
+def powerup_deck(header, netlist, in_volts, temp=None, vdd=None):
+    """The power-up transient on a die, at the header's conditions unless given."""
     title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
-    body = body.replace(".end\n", "")
     overrides = f".param vin={in_volts}\n"
     if temp is not None:
         overrides += f".temp {temp}\n"
     if vdd is not None:
         overrides += f".param vdd={vdd}\n"
-    deck = (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
-            + body + overrides + ".end\n")
-    sim.run(deck, folder, "powerup")
-    state = folder / "powerup.ic"
-    ready = read_state(state.read_text()).get("xdut.rdy", 0.0)
-    if ready < 0.5:
-        raise sim.SimulationError(f"{state}: rdy is still low at the end of the power-up")
+    return (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+            + body.replace(".end\n", "") + overrides + ".end\n")
+
+
+def ready_state(path):
+    """The saved end state of a power-up, which must have rdy high."""
+    state = read_state(Path(path).read_text())
+    if state.get("xdut.rdy", 0.0) < 0.5:
+        raise sim.SimulationError(f"{path}: rdy is still low at the end of the power-up")
     return state
+
+
+def power_up(header, netlist, folder, in_volts, temp=None, vdd=None):
+    """Ramp the supply in a batch run and return the file of its final state, rdy checked high."""
+    folder = Path(folder)
+    sim.run(powerup_deck(header, netlist, in_volts, temp, vdd), folder, "powerup")
+    ready_state(folder / "powerup.ic")
+    return folder / "powerup.ic"
 
 
 def from_environment(folder=None):
