@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all setup typical gmid netlists test check signoff clean
+.PHONY: all setup typical plots gmid netlists test check signoff clean
 
 all: typical
 
@@ -18,6 +18,11 @@ build/setup.stamp: requirements.txt
 # figures at tt and the response plot
 typical: setup gmid
 	$(PYTHON) -m heila.report $(TYPICAL)
+
+# trimmed response at every corner against the mask
+plots: setup
+	signoff sim signoff/heila.toml cutoff --samples 0
+	$(PYTHON) -m heila.report --plot tt ss_cold ff_hot
 
 gmid: setup build/gmid/tt.csv
 

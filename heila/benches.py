@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from heila import measure, sim, trim
 from heila.tester import NgspiceTester, power_up
 
@@ -101,9 +103,11 @@ def cutoff_bench(folder):
             print(f"fc_shift_mv = {correction_shift(tester, os_code) * 1e3:.4f}")
         tester.set_codes(os_code, fc_code)
         tester.move_to(temp=temp, vdd=vdd, in_volts=level)
-        freq, gain = tester.sweep(start=100.0, stop=1e6, per_decade=100)
+        freq, gain = tester.sweep(start=10.0, stop=10e6, per_decade=100)
     finally:
         tester.close()
+    np.savetxt(folder / "response.dat", np.column_stack([freq, gain - gain[0]]),
+               header="frequency_hz gain_db_relative_to_10hz")
     corner = measure.corner_frequency(freq, gain)
     print(f"os_code = {os_code}")
     print(f"fc_code = {fc_code}")

@@ -50,22 +50,45 @@ def run_bench(bench, corner):
     return parse_runs(text, bench, corner)
 
 
-def plot_response(corner, out, data_path=None):
-    data_path = data_path or sim.ROOT / f"build/signoff/heila.sim.ac/spec/ac/{corner}/ac/ac_response.dat"
-    data = np.loadtxt(data_path, ndmin=2)
+def nominal_response(corner, root=None):
+    """The trimmed response of the cutoff bench at a corner's own supply and temperature."""
+    root = Path(root or sim.ROOT / "build/signoff/heila.sim.cutoff/spec/cutoff")
+    path = root / corner / "cutoff" / "response.dat"
+    if not path.is_file():
+        raise ReportError(f"no trimmed response at {corner}: {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise ReportError(f"{path}: not a response")
+    return data
+
+
+def plot_response(corners, out, root=None):
+    """Trimmed responses at each corner against the specification's mask."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogx(data[:, 0], data[:, 1] - data[0, 1])
-    axes.axhline(-3.01, color="grey", linewidth=0.6)
-    axes.axvline(10e3, color="grey", linewidth=0.6)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-120, 5)
-    axes.set_title(f"HEILA response, schematic, {corner}, mid codes")
-    axes.grid(True, which="both", linewidth=0.3)
+    figure, (whole, band) = pyplot.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+    for corner in corners:
+        data = nominal_response(corner, root)
+        whole.semilogx(data[:, 0], data[:, 1], label=corner)
+        band.semilogx(data[:, 0], data[:, 1], label=corner)
+
+    # mask: 55 dB at 1 MHz, the -3 dB point within 3 % of 10 kHz
+    whole.plot([1e6, 1e7], [-55, -55], color="red", linewidth=1.2)
+    whole.plot([1e6, 1e6], [-55, 5], color="red", linewidth=1.2)
+    for axes in (whole, band):
+        axes.axvspan(9.7e3, 10.3e3, color="red", alpha=0.15)
+        axes.axhline(-3.01, color="grey", linewidth=0.6)
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", linewidth=0.3)
+    whole.set_ylabel("gain relative to 10 Hz (dB)")
+    whole.set_ylim(-120, 5)
+    band.set_xlim(2e3, 30e3)
+    band.set_ylim(-10, 1)
+    band.legend(fontsize=8)
+    figure.suptitle("HEILA trimmed response, schematic, each corner at its own supply and temperature",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     print(f"report: wrote {out}")
@@ -73,7 +96,8 @@ def plot_response(corner, out, data_path=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("benches", nargs="+")
+    parser.add_argument("benches", nargs="*")
+    parser.add_argument("--plot", nargs="*", metavar="CORNER", help="plot the trimmed response at these corners")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/report")
     args = parser.parse_args(argv)
@@ -84,8 +108,10 @@ def main(argv=None):
         for conditions, figures in run_bench(bench, args.corner):
             for name, value in figures.items():
                 lines.append(f"| {bench} | {conditions} | {name} | {value} |")
-        if bench == "ac":
-            plot_response(args.corner, out / "ac_response.png")
+    if args.plot:
+        plot_response(args.plot, out / "ac_response.png")
+    if not args.benches:
+        return 0
     table = "\n".join(lines) + "\n"
     (out / f"figures_{args.corner}.md").write_text(table)
     print(table)

@@ -22,6 +22,11 @@ echo "gain_5k_db = $&shape"
 let f3 = f_3db/1000
 echo "f3db_khz = $&f3"
 
+* stopband floor, largest gain from 200 kHz to 10 MHz
+meas ac g_stop max vdb(out) from=200e3 to=10e6
+let stop = g_stop - g_dc
+echo "stopband_db = $&stop"
+
 * gate-net coupling at 1 MHz, R5
 meas ac vgp1_1m find vdb(xdut.vgp1) at=1e6
 meas ac nf_1m find vdb(xdut.nf) at=1e6
