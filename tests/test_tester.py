@@ -133,3 +133,23 @@ def test_corners_missing_file_fails(tmp_path):
     garbled.write_text("[[corner]]\nname = \"tt\"\nvdd = \n")
     with pytest.raises(sim.SimulationError):
         sim.read_corners(garbled)
+
+
+# trimmed response files
+
+def test_response_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.nominal_response("tt", tmp_path)
+    path = tmp_path / "tt" / "cutoff"
+    path.mkdir(parents=True)
+    (path / "response.dat").write_text("10 0\n100\n")
+    with pytest.raises((report.ReportError, ValueError)):
+        report.nominal_response("tt", tmp_path)
+
+
+def test_response_known_answer(tmp_path):
+    path = tmp_path / "ff_hot" / "cutoff"
+    path.mkdir(parents=True)
+    (path / "response.dat").write_text("# f g\n10 0\n1e4 -3.01\n1e6 -60\n")
+    data = report.nominal_response("ff_hot", tmp_path)
+    assert data[1, 1] == pytest.approx(-3.01) and data[2, 0] == pytest.approx(1e6)
