@@ -131,3 +131,115 @@ Second review
        sits on a source follower driven by nf, so no feedback amplifier makes the gate
        biases.
      - The ``tran`` and ``startup`` benches would show a ringing gate net in the output.
+
+Review after the first circuits
+-------------------------------
+
+The first circuits met the function at tt. This review simulated each device group's
+share of the offset, the DAC's temperature behaviour, another mismatch draw, the
+crossings and an ADC sampling transient. Findings R20 to R24 come from a second reading
+of the revised plan. A row named here that is not met yet stands in ``signoff/pending``
+with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ff_hot, mid codes: 51.8 dB at 1 MHz. gm1's ``in``-side gate-bulk capacitance moves
+       vgp1, about 1 MOhm against 2 pF, and the nf-side device passes it to nf.
+     - blocks attenuation_1mhz
+     - At least 60 dB on the schematic at every corner, so that the extracted core keeps
+       55 dB.
+     - ``ac`` bench, row attenuation_1mhz at every corner, vgp1_coupling_db printed.
+   * - R11
+     - The DAC current is PTAT within 0.3 % while gm_b1 moves about 4 %, so the
+       correction moves -19 % at -40 C and +16 % at 85 C against a raw offset that moves
+       less than 5 %.
+     - blocks offset_trimmed
+     - I_DAC from a temperature-flat voltage over a copy of the fc-trimmed rppd string.
+     - ``offset`` bench, rows offset_trimmed and offset_tracking (20 samples, 0.6 mV).
+   * - R12
+     - V_SW0 from a V_SG moves 0.13 to 0.27 V: forward well currents move the offset
+       1.19 mV hot, and with ``in`` at vdd - 0.3 V the tails starve cold (cutoff -41.5 %).
+     - blocks offset_drift and cutoff_high
+     - A flat V_SW0 of 0.08 to 0.10 V from a V/R-type reference.
+     - Rows offset_drift, cutoff_low, cutoff_high and dc_gain at every corner.
+   * - R13
+     - ss_cold, 1 us ramp: 761 mV on the buffer pair, because its tail runs before its
+       sinks.
+     - blocks startup_junction
+     - The buffer's tail comes from its sink leg. No MOS capacitor with a volt across it.
+     - ``startup`` bench, rows startup_junction and startup_junction_high, both ramps.
+   * - R14
+     - A 1 us fall of ``in`` over the whole range: 634 mV at tt, 711 mV at ss_cold.
+     - blocks step_junction
+     - Pull gm1's gate net down when the ``in`` well falls below nf.
+     - ``steps`` bench, row step_junction and the settling time after each step.
+   * - R15
+     - ff: the cutoff search ends on code 0, the 16 codes span only about +/- 24 %.
+     - blocks cutoff_trim_found
+     - Four pins decoded to 16 taps of a geometric string (R23).
+     - Rows cutoff_trim_found and cutoff_trim_step at every corner.
+   * - R16
+     - tt: 4.5 mV one sigma of raw offset, 84 % of it in the buffer's 20 um2 pair, its
+       weak-inversion sinks and its mirror.
+     - blocks offset_trim_range
+     - Buffer input devices of 600 um2 or more with sinks at gm/ID 12 or less, gm cells
+       with 800 um2 input devices and four times larger sinks.
+     - ``offset`` bench, rows offset_trim_range and offset_trimmed, the offset shares of
+       the ``gm`` and ``buf`` block benches.
+   * - R17
+     - One offset run started 31 ngspice processes and took 91 s, and CI 50 minutes.
+     - blocks the CI time
+     - One ngspice session a die, codes changed inside it, row conditions reached by DC
+       sweeps.
+     - The offset run time and CI time in the README, unit tests of the back end's
+       parsing. An offset run still takes about 30 s (``doc/failures/tester-code-change.rst``).
+   * - R18
+     - tt, ``in`` at 0.9 V, 2 pF switched onto out at 20 kS/s after a reset to vdd/2:
+       418 mV on the buffer's out-side junction.
+     - breaks the junction limit in use
+     - Hold the out-side junction within 0.4 V during the kick.
+     - The ADC sampling transient (``make adc``) and its junction row.
+   * - R19
+     - tt, mid codes: a -40 dB floor from 100 to 300 kHz, where the integrators alone
+       give about -47 dB.
+     - hides poor rejection of the converter's ripple
+     - Cut the feedthrough at its cause, gm1's shared gate net.
+     - ``ac`` bench, project row stopband (at most -50 dB from 200 kHz to 10 MHz), and the
+       plot with the specification's mask.
+   * - R20
+     - A clamp on gm1's common source holds both devices off after a falling step, and
+       the output sits 0.6 V off for about 20 ms while step_junction passes.
+     - would freeze the loop
+     - A pull-down on the gate net (R14), not a clamp on the source.
+     - ``steps`` bench settling time after each step.
+   * - R21
+     - V_SW0 of 0.12 to 0.15 V still gives about 0.9 mV of hot drift with the larger
+       devices.
+     - blocks offset_drift
+     - V_SW0 at 0.08 to 0.10 V.
+     - Row offset_drift at every corner.
+   * - R22
+     - With a flat V_SW0, gm_b1 moves about 10 %, so a flat DAC current no longer tracks
+       the raw offset.
+     - blocks offset_trimmed
+     - Fit the DAC reference's two terms to the raw offset's temperature behaviour.
+     - Rows offset_tracking and offset_trimmed.
+   * - R23
+     - Four binary bits give a span of 1.68 at 4.5 % steps, short of the 1.85 needed.
+     - blocks cutoff_trim_found
+     - 16 taps of a string whose segments grow about 4.2 % each.
+     - Rows cutoff_trim_step and cutoff_trim_found.
+   * - R24
+     - Doubling gm1's devices doubles the gate-bulk capacitance on both sides, and 6 pF on
+       vgp1 then gives about 50.6 dB at 1 MHz.
+     - blocks attenuation_1mhz
+     - Separate gate nets for gm1's two devices with the same DC.
+     - Rows attenuation_1mhz and stopband on the extracted core.
