@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all setup typical plots gmid netlists test check signoff clean
+.PHONY: all setup typical plots crossings gmid netlists test check signoff clean
 
 all: typical
 
@@ -23,6 +23,18 @@ typical: setup gmid
 plots: setup
 	signoff sim signoff/heila.toml cutoff --samples 0
 	$(PYTHON) -m heila.report --plot tt ss_cold ff_hot
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+CROSSING_BENCHES := gm buf bias dac trimstep
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "signoff sim tb/crossings.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim tb/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$${bench}_$$corner.txt 2>&1; \
+	  grep '^row ' build/crossings/$${bench}_$$corner.txt; \
+	done; done
 
 gmid: setup build/gmid/tt.csv
 
