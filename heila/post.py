@@ -49,13 +49,31 @@ def startup(folder):
     print(f"vsb_max_mv = {np.max(junctions) * 1e3:.1f}")
 
 
+STEP_EDGES_S = (301e-6, 801e-6)
+STEP_END_S = 1300e-6
+
+
+def steps(folder):
+    """Settling of out after the full-range fall and after the rise."""
+    data = record(folder, "steps.dat", 2)
+    time, out = data[:, 0], data[:, 1]
+    names = ("fall", "rise")
+    bounds = list(STEP_EDGES_S) + [STEP_END_S]
+    for name, start, stop in zip(names, bounds, bounds[1:]):
+        inside = (time >= start - 1e-9) & (time < stop - 1e-9)
+        if np.count_nonzero(inside) < 10:
+            raise measure.MeasureError(f"the record does not cover the {name} from {start * 1e6:.0f} us")
+        settle = measure.settling_time(time[inside], out[inside], float(time[inside][0]), 0.01)
+        print(f"{name}_settle_us = {settle * 1e6:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tran", "thd", "startup"])
+    parser.add_argument("bench", choices=["tran", "thd", "startup", "steps"])
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        {"tran": tran, "thd": thd, "startup": startup}[args.bench](folder)
+        {"tran": tran, "thd": thd, "startup": startup, "steps": steps}[args.bench](folder)
     except measure.MeasureError as error:
         print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1
