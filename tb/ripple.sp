@@ -7,11 +7,36 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4 abstol=1e-15 trtol=1
 
 .control
-save v(out) v(in)
+save v(out) v(in) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.xbias.replica_source)
 tran 20n 350u 0 20n uic
 meas tran quiet avg v(out) from=200u to=250u
 meas tran loud avg v(out) from=300u to=350u
 let shift_mv = abs(loud - quiet)*1e3
 echo "shift_mv = $&shift_mv"
+
+* under the ripple
+let rippled = time ge 250u
+* source-well forward bias of every bulk-driven device, the replicas included
+let vsw_gm1_in = vecmax((v(xdut.xgm1.source) - v(xdut.inw))*rippled)*1e3
+echo "vsw_gm1_in_mv = $&vsw_gm1_in"
+let vsw_gm1_nf = vecmax((v(xdut.xgm1.source) - v(xdut.nf))*rippled)*1e3
+echo "vsw_gm1_nf_mv = $&vsw_gm1_nf"
+let vsw_gm2_n1 = vecmax((v(xdut.xgm2.source) - v(xdut.n1))*rippled)*1e3
+echo "vsw_gm2_n1_mv = $&vsw_gm2_n1"
+let vsw_gm2_nf = vecmax((v(xdut.xgm2.source) - v(xdut.nf))*rippled)*1e3
+echo "vsw_gm2_nf_mv = $&vsw_gm2_nf"
+let vsw_gm3_nf = vecmax((v(xdut.xgm3.source) - v(xdut.nf))*rippled)*1e3
+echo "vsw_gm3_nf_mv = $&vsw_gm3_nf"
+let vsw_gm3_n1 = vecmax((v(xdut.xgm3.source) - v(xdut.n1))*rippled)*1e3
+echo "vsw_gm3_n1_mv = $&vsw_gm3_n1"
+let vsw_buf_nf = vecmax((v(xdut.xbuf.cs) - v(xdut.nf))*rippled)*1e3
+echo "vsw_buf_nf_mv = $&vsw_buf_nf"
+let vsw_buf_out = vecmax((v(xdut.xbuf.cs) - v(out))*rippled)*1e3
+echo "vsw_buf_out_mv = $&vsw_buf_out"
+let vsw_replicas = vecmax((v(xdut.xbias.replica_source) - v(xdut.nf))*rippled)*1e3
+echo "vsw_replicas_mv = $&vsw_replicas"
+compose vsw_all values $&vsw_gm1_in $&vsw_gm1_nf $&vsw_gm2_n1 $&vsw_gm2_nf $&vsw_gm3_nf $&vsw_gm3_n1 $&vsw_buf_nf $&vsw_buf_out $&vsw_replicas
+let worst = vecmax(vsw_all)
+echo "vsb_max_mv = $&worst"
 .endc
 .end
