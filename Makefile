@@ -16,7 +16,7 @@ build/setup.stamp: requirements.txt
 	@mkdir -p build && touch $@
 
 # figures at tt and the response plot
-typical: setup gmid
+typical: setup
 	$(PYTHON) -m heila.report $(TYPICAL)
 
 # trimmed response at every corner against the mask

@@ -38,15 +38,22 @@ def parse_runs(text, bench, corner):
     return runs
 
 
-def run_bench(bench, corner):
-    """One signoff sim run at nominal mismatch; every run it printed."""
+def start_bench(bench, corner, cores=2):
+    """Start one signoff sim run at nominal mismatch."""
     print(f"report: {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                          cwd=sim.ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode != 0:
-        print(text, file=sys.stderr)
-        raise ReportError(f"signoff sim {bench} failed")
+    return subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                             "-j", str(cores)], cwd=sim.ROOT, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish_bench(process, bench, corner):
+    """Every run that a started bench printed."""
+    text, _ = process.communicate()
+    # signoff sim exits non-zero on a missed row too, which the table shows; a run that
+    # crashed prints no figures and fails below
+    for line in text.splitlines():
+        if line.startswith("row "):
+            print(f"  {line}")
     return parse_runs(text, bench, corner)
 
 
@@ -104,8 +111,9 @@ def main(argv=None):
     out = sim.ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     lines = ["| bench | conditions | figure | value |", "|---|---|---|---|"]
-    for bench in args.benches:
-        for conditions, figures in run_bench(bench, args.corner):
+    started = [(bench, start_bench(bench, args.corner)) for bench in args.benches]
+    for bench, process in started:
+        for conditions, figures in finish_bench(process, bench, args.corner):
             for name, value in figures.items():
                 lines.append(f"| {bench} | {conditions} | {name} | {value} |")
     if args.plot:
