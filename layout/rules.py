@@ -22,6 +22,9 @@ SUBSTRATE = (40, 0)
 # is not read either.
 LU_B_LIMIT = 20.0
 
+# Limits from the kit's "SG13G2 Layout Rules" Rev. 0.4 (libs.doc/doc/SG13G2_os_layout_rules.pdf):
+# LU.b in 7.2.2, M1.e and M1.f in 5.16, Mn.e and Mn.f in 5.17, TM2.bR in 5.25, layers in chapter 2
+
 # Wide-line rules: name, layer, line width exceeded, parallel run exceeded, least space
 WIDE_RULES = [
     ("M1.e", "Metal1", (8, 0), 0.3, 1.0, 0.22),
