@@ -1,0 +1,180 @@
+"""SG13G2 drawing kit for the HEILA cells"""
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+# Layers of the SG13G2 layer table
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+VIA_BELOW = {METAL2: (VIA1, METAL1), METAL3: (VIA2, METAL2), METAL4: (VIA3, METAL3)}
+
+GRID = 0.005
+WIRE = 0.3          # every routed wire
+PITCH = 0.6         # wire to wire on one layer
+VIA = 0.19
+PAD = 0.3           # metal around a via, 0.055 um each side
+CONTACT = 0.16
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def hwire(cell, layer, x0, x1, y, width=WIRE):
+    """Horizontal wire centred on y, reaching past both ends by half a width."""
+    x0, x1 = sorted((x0, x1))
+    box(cell, layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    box(cell, layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+
+def via(cell, x, y, top, bottom=METAL1):
+    """Stack of vias at (x, y) from bottom metal up to top metal, with pads.
+
+    A pad between two cuts is 0.4 um square, because a lone 0.3 um pad is under the
+    least Metal2 area.
+    """
+    order = [METAL1, METAL2, METAL3, METAL4]
+    layers = order[order.index(bottom):order.index(top) + 1]
+    for layer in layers[1:]:
+        cut = VIA_BELOW[layer][0]
+        box(cell, cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for layer in layers:
+        size = PAD if layer in (layers[0], layers[-1]) else 0.4
+        box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y):
+    """Port pin and its text on a metal, in the top cell."""
+    pin = PIN[layer]
+    box(cell, pin, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=pin[0], texttype=pin[1]))
+
+
+def contacts(cell, x0, y0, x1, y1):
+    """Row or array of contacts inside a box, 0.34 um apart, centred."""
+    pitch = 0.34
+    nx = max(1, int((x1 - x0 - CONTACT) / pitch) + 1)
+    ny = max(1, int((y1 - y0 - CONTACT) / pitch) + 1)
+    sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * pitch, sy + j * pitch
+            box(cell, CONT, cx - CONTACT / 2, cy - CONTACT / 2, cx + CONTACT / 2, cy + CONTACT / 2)
+
+
+def tap(cell, x0, y0, x1, y1, substrate):
+    """Substrate tie (P+) or n-well tie (N+) strip with contacts and Metal1."""
+    box(cell, ACTIV, x0, y0, x1, y1)
+    contacts(cell, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    box(cell, METAL1, x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    if substrate:
+        box(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+
+
+def gate_contact(cell, x, y):
+    """Contact on poly drawn by the caller, with a Metal1 pad of the least area."""
+    box(cell, CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+    box(cell, METAL1, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+class PCells:
+    """Kit PCells made one at a time by KLayout and read back into gdstk."""
+
+    def __init__(self, library):
+        self.library = library
+        self.cache = {}
+        self.folder = Path(tempfile.mkdtemp(prefix="heila_pcell_"))
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+        sys.path.append(str(kit))
+        sys.path.append(str(kit / "pycell4klayout-api" / "source" / "python"))
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.pya = pya
+
+    def get(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key in self.cache:
+            return self.cache[key]
+        pya = self.pya
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        variant = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        if variant is None:
+            raise RuntimeError(f"PCell {name} {params} was not made")
+        top = layout.create_cell("holder")
+        top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+        flat_name = f"{name}_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
+        top.flatten(True)
+        top.name = flat_name
+        path = self.folder / f"{flat_name}.gds"
+        layout.write(str(path), pya.SaveLayoutOptions())
+        cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+        cell = cells[flat_name]
+        # drop texts, the ports are labelled in the top cell only
+        cell.remove(*cell.labels)
+        self.library.add(cell)
+        self.cache[key] = cell
+        print(f"  pcell {flat_name}")
+        return cell
+
+
+class Mos:
+    """A single-finger kit MOS placed with its active's lower left at (x, y).
+
+    The PCell draws no gate contact, so one is added on the top or bottom side.
+    """
+
+    def __init__(self, top, pcells, model, w, l, x, y, gate="top"):
+        """gate is "top", "bottom" or None (the caller contacts the poly)."""
+        name = "pmos" if model == "p" else "nmos"
+        cell = pcells.get(name, w=f"{w:g}u", l=f"{l:g}u", ng=1)
+        top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.width = l + 0.68
+        self.left = x + 0.15          # centre of the left contact column
+        self.right = x + l + 0.53     # centre of the right contact column
+        self.gate_x = x + 0.34 + l / 2
+        if gate == "top":
+            box(top, GATPOLY, x + 0.34, y + w, x + 0.34 + l, y + w + 0.48)
+            self.gate_y = y + w + 0.33
+        elif gate == "bottom":
+            box(top, GATPOLY, x + 0.34, y, x + 0.34 + l, y - 0.48)
+            self.gate_y = y - 0.33
+        else:
+            return
+        gate_contact(top, self.gate_x, self.gate_y)
+
+    @property
+    def mid(self):
+        return self.y + self.w / 2
+
+    def strap(self, top, side, y0, y1):
+        """Metal1 from a contact column to y0..y1 (beyond the active)."""
+        x = self.left if side == "left" else self.right
+        box(top, METAL1, x - 0.08, min(y0, self.y), x + 0.08, max(y1, self.y + self.w))
