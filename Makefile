@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all typical gmid netlists test check signoff clean
+.PHONY: all typical gmid netlists layout test check signoff clean
 
 all: typical
 
@@ -18,6 +18,12 @@ gmid: build/gmid/tt.csv
 netlists:
 	$(PYTHON) spice/gen_heila_gm.py
 	$(PYTHON) spice/gen_heila_dac.py
+
+# drawn core, its two kit rules and its pictures
+layout:
+	$(PYTHON) layout/heila_dac.py build/layout/heila_dac.gds
+	$(PYTHON) layout/rules.py build/layout/heila_dac.gds
+	$(PYTHON) layout/plot.py build/layout/heila_dac.gds
 
 build/gmid/tt.csv: heila/gmid.py heila/sim.py
 	$(PYTHON) -m heila.gmid
