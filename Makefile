@@ -22,8 +22,9 @@ netlists:
 # drawn core, its two kit rules and its pictures
 layout:
 	$(PYTHON) layout/heila_dac.py build/layout/heila_dac.gds
-	$(PYTHON) layout/rules.py build/layout/heila_dac.gds
-	$(PYTHON) layout/plot.py build/layout/heila_dac.gds
+	$(PYTHON) layout/heila_gm.py build/layout/heila_gm.gds
+	$(PYTHON) layout/rules.py build/layout/heila_dac.gds build/layout/heila_gm.gds
+	$(PYTHON) layout/plot.py build/layout/heila_dac.gds build/layout/heila_gm.gds
 
 build/gmid/tt.csv: heila/gmid.py heila/sim.py
 	$(PYTHON) -m heila.gmid

@@ -178,3 +178,103 @@ class Mos:
         """Metal1 from a contact column to y0..y1 (beyond the active)."""
         x = self.left if side == "left" else self.right
         box(top, METAL1, x - 0.08, min(y0, self.y), x + 0.08, max(y1, self.y + self.w))
+
+
+class Finger:
+    """One single-finger device of a row, or a dummy with every terminal on one net."""
+
+    def __init__(self, model, w, l, left, gate, right, body):
+        self.model, self.w, self.l = model, w, l
+        self.nets = {"left": left, "gate": gate, "right": right}
+        self.body = body
+
+
+class Rows:
+    """Rows of fingers with their ties, wired on a channel above each row.
+
+    Every terminal rises on Metal2 to its net's Metal3 track in the channel above its row.
+    A net that appears in more than one channel, or is a port, runs on a Metal4 spine at the
+    left, where its tracks end.
+    """
+
+    GAP = 0.6           # between fingers of a group
+    GROUP_GAP = 5.0     # between groups, room for a substrate tie column and well spacing
+
+    def __init__(self, top, pcells, ports):
+        self.top, self.pcells, self.ports = top, pcells, ports
+        self.channels = []      # per row: {net: [x, ...]}, track y per net
+        self.left_edge = 0.0
+
+    def row(self, y0, groups):
+        """Draw one row at base y0; groups are (well net or None, [Finger, ...]).
+
+        Returns the base of the next row.
+        """
+        top = self.top
+        height = max(f.w for _, fingers in groups for f in fingers)
+        y_dev = y0 + 1.1
+        reach = {}
+
+        def rise(net, x, y):
+            via(top, x, y, METAL2)
+            reach.setdefault(net, []).append((x, y))
+
+        x = self.left_edge + 1.0
+        for index, (well, fingers) in enumerate(groups):
+            if index:
+                # substrate tie column between groups
+                column = x + self.GROUP_GAP / 2 - 0.3
+                tap(top, column, y0, column + 0.6, y_dev + height, substrate=True)
+                rise("vss", column + 0.3, y0 + 0.25)
+                x += self.GROUP_GAP
+            first = x
+            for finger in fingers:
+                mos = Mos(top, self.pcells, finger.model, finger.w, finger.l, x, y_dev, gate="top")
+                rise(finger.nets["left"], mos.left, y_dev + finger.w / 2)
+                rise(finger.nets["right"], mos.right, y_dev + finger.w / 2)
+                rise(finger.nets["gate"], mos.gate_x, mos.gate_y)
+                x += mos.width + self.GAP
+            last = x - self.GAP
+            body = fingers[0].body
+            tap(top, first - 1.0, y0, last, y0 + 0.5, substrate=well is None)
+            rise(body, first - 0.6, y0 + 0.25)
+            if well is not None:
+                box(top, NWELL, first - 1.3, y0 - 0.3, last + 0.4, y_dev + height + 0.5)
+                box(top, PSD, first - 0.3, y_dev - 0.3, last + 0.3, y_dev + height + 0.3)
+        self.right_edge = max(getattr(self, "right_edge", 0.0), x)
+
+        # tracks of the channel above
+        channel = y_dev + height + 1.1
+        nets = sorted(reach)
+        track_y = {net: channel + PITCH * i for i, net in enumerate(nets)}
+        for net, points in reach.items():
+            for px, py in points:
+                vwire(top, METAL2, px, py, track_y[net])
+                via(top, px, track_y[net], METAL3, METAL2)
+        self.channels.append((reach, track_y))
+        return max(channel + PITCH * len(nets) + 0.6, y_dev + height + 2.7)
+
+    def spines(self):
+        """Join each net's tracks over the rows on a Metal4 spine, and label the ports."""
+        top = self.top
+        seen = {}
+        for reach, track_y in self.channels:
+            for net in reach:
+                seen.setdefault(net, []).append(track_y[net])
+        spanning = sorted(net for net, ys in seen.items() if len(ys) > 1 or net in self.ports)
+        spine_x = {net: self.left_edge - 0.6 * i for i, net in enumerate(spanning)}
+        for reach, track_y in self.channels:
+            for net, points in reach.items():
+                xs = [px for px, _ in points]
+                start = spine_x.get(net, min(xs))
+                hwire(top, METAL3, start, max(xs), track_y[net])
+                if net in spine_x:
+                    via(top, spine_x[net], track_y[net], METAL4, METAL3)
+        for net, x in spine_x.items():
+            low, high = min(seen[net]), max(seen[net])
+            vwire(top, METAL4, x, low - 1.0, high)
+            if net in self.ports:
+                label(top, METAL4, net, x, low - 1.0)
+        missing = set(self.ports) - set(spine_x)
+        if missing:
+            raise ValueError(f"ports with no connection: {sorted(missing)}")
