@@ -1,6 +1,8 @@
 """SG13G2 drawing kit for the HEILA cells"""
 
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -110,6 +112,7 @@ class PCells:
         self.library = library
         self.cache = {}
         self.folder = Path(tempfile.mkdtemp(prefix="heila_pcell_"))
+        atexit.register(shutil.rmtree, self.folder, True)
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
         sys.path.append(str(kit))
         sys.path.append(str(kit / "pycell4klayout-api" / "source" / "python"))
@@ -135,6 +138,7 @@ class PCells:
         path = self.folder / f"{flat_name}.gds"
         layout.write(str(path), pya.SaveLayoutOptions())
         cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
+        path.unlink()
         cell = cells[flat_name]
         # drop texts, the ports are labelled in the top cell only
         cell.remove(*cell.labels)
