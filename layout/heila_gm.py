@@ -73,7 +73,8 @@ def build(path, netlist):
     library = gdstk.Library("heila_gm", unit=1e-6, precision=1e-9)
     top = library.new_cell("heila_gm")
     plan = Plan(devices(netlist))
-    rows = Rows(top, PCells(library), PORTS)
+    # keep the two wells' wiring apart, so the layout adds little coupling from in to nf
+    rows = Rows(top, PCells(library), PORTS, apart=("inp", "inn"))
     y = 0.0
 
     # sink stacks and their bias copies, one stack level a row

@@ -204,10 +204,15 @@ class Rows:
     GAP = 0.6           # between fingers of a group
     GROUP_GAP = 5.0     # between groups, room for a substrate tie column and well spacing
 
-    def __init__(self, top, pcells, ports):
+    def __init__(self, top, pcells, ports, apart=()):
+        """apart: two nets whose tracks and spines are kept at opposite ends."""
         self.top, self.pcells, self.ports = top, pcells, ports
+        self.rank = {net: (0 if i == 0 else 2) for i, net in enumerate(apart)}
         self.channels = []      # per row: {net: [x, ...]}, track y per net
         self.left_edge = 0.0
+
+    def order(self, net):
+        return self.rank.get(net, 1), net
 
     def row(self, y0, groups):
         """Draw one row at base y0; groups are (well net or None, [Finger, ...]).
@@ -249,7 +254,7 @@ class Rows:
 
         # tracks of the channel above
         channel = y_dev + height + 1.1
-        nets = sorted(reach)
+        nets = sorted(reach, key=self.order)
         track_y = {net: channel + PITCH * i for i, net in enumerate(nets)}
         for net, points in reach.items():
             for px, py in points:
@@ -265,7 +270,7 @@ class Rows:
         for reach, track_y in self.channels:
             for net in reach:
                 seen.setdefault(net, []).append(track_y[net])
-        spanning = sorted(net for net, ys in seen.items() if len(ys) > 1 or net in self.ports)
+        spanning = sorted((net for net, ys in seen.items() if len(ys) > 1 or net in self.ports), key=self.order)
         spine_x = {net: self.left_edge - 0.6 * i for i, net in enumerate(spanning)}
         for reach, track_y in self.channels:
             for net, points in reach.items():

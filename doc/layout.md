@@ -1,0 +1,92 @@
+# HEILA drawn core
+
+The drawn core is the gm cell (`heila_gm`, used as gm1, gm2 and gm3) and the offset DAC
+(`heila_dac`). Each is drawn by a short gdstk script in `layout/` from the kit's KLayout
+PCells, which are made one at a time and read back as flat cells. The scripts place the
+devices and draw every wire themselves. There is no router. `make layout` writes both GDS
+files into `build/layout/`, measures two kit rules on them with `layout/rules.py`, and
+renders the pictures in `doc/plots/`. Nothing under `build/` is committed.
+
+```
+make layout
+signoff extract signoff/heila_core.toml heila_dac     # LVS match and C-only extraction, seconds
+signoff run signoff/heila_core.toml --only drc,lvs     # the kit's DRC deck and the full LVS check
+```
+
+## Cells
+
+| cell | area (signoff, CELL.area_um2) | pictures |
+|---|---|---|
+| heila_dac | 12,819 um2 | `doc/plots/layout_heila_dac.png` |
+| heila_gm | 28,581 um2 | `doc/plots/layout_heila_gm.png` |
+
+Both cells have their ports labelled on metal pins in the top cell: Metal2 and Metal3 in
+the DAC, Metal4 in the gm cell.
+
+## heila_dac
+
+Every unit is one row: its two steering switches at the left, its stack of five 0.3/10 um
+devices in the middle, and one reference finger (or a dummy in its place) at the right.
+The 64 unit rows (63 binary units and the fixed unit) are mirrored about the middle of the
+array. Pair j of rows, counted from the middle, belongs to the bit that the lowest set bit
+of j selects, so every bit from 1 to 5 has its centroid at the array's centre and is spread
+over its whole height. Bit 0 and the fixed unit share the middle pair. The 38 reference
+fingers sit on the 38 middle rows. Two dummy rows close each end of the array, and an
+n-well tie row follows every 16 unit rows.
+
+The schematic shares each bit's stack nodes (source5_1 and so on) between all its units, so
+the layout does the same: each gap between two stack devices holds one Metal2 bus for each
+of bits 1 to 5, and every row of that bit drops a via onto it. The unit node runs on Metal3
+from the switches to the first stack device and to the bit's unit bus. The code inverters
+sit below the array, over a Metal3 channel that carries os, osbar and ostrue to the
+switches' gate buses, with a substrate tie strip under the NMOS row.
+
+## heila_gm
+
+The script reads the device sizes and finger counts from `spice/heila_gm.spice`, so a
+resize of the netlist carries over without edits, and it stops if a device of the netlist
+is left unplaced. Each schematic device is drawn as single fingers, which LVS merges.
+
+| row (bottom to top) | contents |
+|---|---|
+| one row for each sink level | sinka and sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
+| cascodes | cascodea and cascodeb alternating, the cascode amplifier loads, the fold follower |
+| mirror | mirrora and mirrorb alternating at each stack level, dummies, the PMOS cascodes and their bias stack |
+| cascode amplifiers | auxsense and auxref of both sides |
+| tail | tail fingers with the four reference fingers spread among them, biasn, the amplifier tails |
+| input pair | ABBA: inputp, inputn, inputn, inputp halves in four n-wells, tied to inp or inn, with a substrate tie column between wells and a dummy at each end |
+
+Every row has its own tie strip underneath (substrate ties under the NMOS rows, n-well ties
+under the PMOS groups). Each terminal rises on Metal2 to a Metal3 track of its net in the
+channel above its row, and nets that reach more than one channel meet on Metal4 spines at
+the left. The inp and inn tracks and spines are kept at opposite ends of each channel and
+of the spine bundle, so the extracted coupling from inp to inn is below 1 fF, within the
+15 fF budget for coupling through the layout.
+
+## Kit rules measured by the project
+
+`layout/rules.py` measures two rules on any GDS and exits non-zero on a violation or on a
+file it cannot read. The limits are those of the kit's "SG13G2 Layout Rules" Rev. 0.4
+(`libs.doc/doc/SG13G2_os_layout_rules.pdf`).
+
+| rule | section | limit |
+|---|---|---|
+| LU.b | 7.2.2 | every part of an N+ area outside an n-well within 20 um of a substrate tie |
+| M1.e, M1.f | 5.16 | 0.22 um beside a Metal1 line wider than 0.3 um over more than 1 um, 0.6 um past 10 um width and run |
+| Mn.e, Mn.f | 5.17 | 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um over more than 1 um, 0.6 um past 10 um |
+| TM2.bR | 5.25 | 5 um beside a TopMetal2 line wider than 5 um over more than 50 um |
+
+| cell | LU.b, farthest N+ from a tie | wide-metal spaces |
+|---|---|---|
+| heila_dac | 1.0 um (inverter NMOS) | none below the limits |
+| heila_gm | 10.6 um (the 10 um fold follower) | none below the limits |
+
+`tests/test_rules.py` holds the known answers, and `tests/test_layout.py` builds both cells
+and checks their ports, their placement and these rules.
+
+## Status
+
+Both cells pass the kit's DRC deck with no violation. Both match their schematics in
+netgen (`signoff extract`). The full LVS check fails until the schematics drop their
+estimated wire loads (`cw_*`), which are ideal capacitors, see
+`doc/failures/layout_schematic_wire_loads.md`.
