@@ -75,7 +75,7 @@ def build(path, netlist):
     plan = Plan(devices(netlist))
     # keep the two wells' wiring apart, so the layout adds little coupling from in to nf
     rows = Rows(top, PCells(library), PORTS, apart=("inp", "inn"))
-    y = 0.0
+    plan_rows = []
 
     # sink stacks and their bias copies, one stack level a row
     sinks_a, sinks_b = plan.levels("sinka"), plan.levels("sinkb")
@@ -85,8 +85,7 @@ def build(path, netlist):
         fingers += plan.take(copies[0][level]) + interleave(plan, a, b, level % 2)
         fingers += plan.take(copies[1][level]) + plan.take(copies[2][level])
         fingers += [plan.dummy(a, "vss")]
-        print(f"  row {len(rows.channels)}: sink level {level + 1}")
-        y = rows.row(y, [(None, fingers)])
+        plan_rows.append((f"sink level {level + 1}", [(None, fingers)]))
 
     # cascodes, cascode amplifier loads and the fold follower
     fingers = [plan.dummy("cascodea", "vss")] + interleave(plan, "cascodea", "cascodeb", False)
@@ -94,8 +93,7 @@ def build(path, netlist):
         for name in plan.levels(f"auxdiod{side}") + plan.levels(f"auxload{side}"):
             fingers += plan.take(name)
     fingers += plan.take("follow") + [plan.dummy("cascodea", "vss")]
-    print(f"  row {len(rows.channels)}: cascodes")
-    y = rows.row(y, [(None, fingers)])
+    plan_rows.append(("cascodes", [(None, fingers)]))
 
     # PMOS mirror, its cascodes and their bias stack
     fingers = [plan.dummy("mirrora1", "vdd")]
@@ -105,15 +103,13 @@ def build(path, netlist):
     fingers += interleave(plan, "cascodepa", "cascodepb", False)
     for name in plan.levels("diodp"):
         fingers += plan.take(name)
-    print(f"  row {len(rows.channels)}: mirror")
-    y = rows.row(y, [("vdd", fingers)])
+    plan_rows.append(("mirror", [("vdd", fingers)]))
 
     # cascode amplifier inputs
     fingers = []
     for side in "ab":
         fingers += plan.take(f"auxsense{side}") + plan.take(f"auxref{side}")
-    print(f"  row {len(rows.channels)}: cascode amplifiers")
-    y = rows.row(y, [("vdd", fingers)])
+    plan_rows.append(("cascode amplifiers", [("vdd", fingers)]))
 
     # reference-finger devices: the tail around the reference, the sink bias and the amplifier tails
     tail, reference = plan.take("tail"), plan.take("ref")
@@ -123,8 +119,7 @@ def build(path, netlist):
     fingers += [reference.pop() if i in places else tail.pop() for i in range(total)]
     fingers += plan.take("biasn") + plan.take("auxtaila") + plan.take("auxtailb")
     fingers += [plan.dummy("tail", "vdd")]
-    print(f"  row {len(rows.channels)}: tail and reference")
-    y = rows.row(y, [("vdd", fingers)])
+    plan_rows.append(("tail and reference", [("vdd", fingers)]))
 
     # input pair, each half in its own well, ABBA with a substrate tie between the wells
     half_p = plan.found["inputp"]["ng"] // 2
@@ -133,10 +128,16 @@ def build(path, netlist):
               ("inn", plan.take("inputn", half_n)),
               ("inn", plan.take("inputn")),
               ("inp", plan.take("inputp") + [plan.dummy("inputp", "inp")])]
-    print(f"  row {len(rows.channels)}: input pair")
-    rows.row(y, groups)
-
+    plan_rows.append(("input pair", groups))
     plan.check()
+
+    # draw the rows in pairs, each pair on one channel
+    y = 0.0
+    for index in range(0, len(plan_rows), 2):
+        (low_name, lower), *rest = plan_rows[index:index + 2]
+        upper_name, upper = rest[0] if rest else ("", None)
+        print(f"  rows: {low_name}" + (f", {upper_name} turned over" if upper else ""))
+        y = rows.pair(y, lower, upper)
     rows.spines()
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

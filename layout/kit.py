@@ -194,77 +194,104 @@ class Finger:
 
 
 class Rows:
-    """Rows of fingers with their ties, wired on a channel above each row.
+    """Pairs of rows of fingers with their ties, wired on a channel between the two rows.
 
-    Every terminal rises on Metal2 to its net's Metal3 track in the channel above its row.
-    A net that appears in more than one channel, or is a port, runs on a Metal4 spine at the
-    left, where its tracks end.
+    The lower row has its ties below and its gates on top; the upper row is turned over.
+    Every terminal of the lower row rises on Metal2, and every terminal of the upper row
+    drops on Metal4, to its net's Metal3 track in the channel, so the two rows' wires never
+    meet whatever their fingers' positions. A net that appears in more than one channel, or
+    is a port, runs on a Metal4 spine at the left, where its tracks end.
     """
 
     GAP = 0.6           # between fingers of a group
     GROUP_GAP = 5.0     # between groups, room for a substrate tie column and well spacing
 
     def __init__(self, top, pcells, ports, apart=()):
-        """apart: two nets whose tracks and spines are kept at opposite ends."""
+        """apart: two nets whose tracks and spines are kept at opposite ends, each beside a supply."""
         self.top, self.pcells, self.ports = top, pcells, ports
-        self.rank = {net: (0 if i == 0 else 2) for i, net in enumerate(apart)}
-        self.channels = []      # per row: {net: [x, ...]}, track y per net
+        self.rank = {}
+        if apart:
+            self.rank = {apart[0]: 0, "vss": 0.5, "vdd": 1.5, apart[1]: 2}
+        self.channels = []      # per channel: the points of each net and each net's track
         self.left_edge = 0.0
 
     def order(self, net):
         return self.rank.get(net, 1), net
 
-    def row(self, y0, groups):
-        """Draw one row at base y0; groups are (well net or None, [Finger, ...]).
-
-        Returns the base of the next row.
-        """
+    def place(self, groups, y_dev, height, upper, reach):
+        """Draw the fingers, ties and wells of one row whose actives start at y_dev."""
         top = self.top
-        height = max(f.w for _, fingers in groups for f in fingers)
-        y_dev = y0 + 1.1
-        reach = {}
+        riser = METAL4 if upper else METAL2
 
-        def rise(net, x, y):
-            via(top, x, y, METAL2)
-            reach.setdefault(net, []).append((x, y))
+        def connect(net, x, y):
+            via(top, x, y, riser)
+            reach.setdefault(net, []).append((x, y, riser))
 
-        x = self.left_edge + 1.0
+        # ties on the far side from the channel
+        tie_y = y_dev + height + 0.6 if upper else y_dev - 1.1
+        well_y0 = y_dev - (0.5 if upper else 1.4)
+        well_y1 = y_dev + height + (1.4 if upper else 0.5)
+        x = self.left_edge + 1.6
         for index, (well, fingers) in enumerate(groups):
             if index:
-                # substrate tie column between groups
                 column = x + self.GROUP_GAP / 2 - 0.3
-                tap(top, column, y0, column + 0.6, y_dev + height, substrate=True)
-                rise("vss", column + 0.3, y0 + 0.25)
+                tap(top, column, min(tie_y, y_dev), column + 0.6, max(tie_y + 0.5, y_dev + height), substrate=True)
+                connect("vss", column + 0.3, tie_y + 0.25)
                 x += self.GROUP_GAP
             first = x
             for finger in fingers:
-                mos = Mos(top, self.pcells, finger.model, finger.w, finger.l, x, y_dev, gate="top")
-                rise(finger.nets["left"], mos.left, y_dev + finger.w / 2)
-                rise(finger.nets["right"], mos.right, y_dev + finger.w / 2)
-                rise(finger.nets["gate"], mos.gate_x, mos.gate_y)
+                mos = Mos(top, self.pcells, finger.model, finger.w, finger.l, x, y_dev,
+                          gate="bottom" if upper else "top")
+                connect(finger.nets["left"], mos.left, y_dev + finger.w / 2)
+                connect(finger.nets["right"], mos.right, y_dev + finger.w / 2)
+                connect(finger.nets["gate"], mos.gate_x, mos.gate_y)
                 x += mos.width + self.GAP
             last = x - self.GAP
-            body = fingers[0].body
-            tap(top, first - 1.0, y0, last, y0 + 0.5, substrate=well is None)
-            rise(body, first - 0.6, y0 + 0.25)
+            tap(top, first - 1.0, tie_y, last, tie_y + 0.5, substrate=well is None)
+            connect(fingers[0].body, first - 0.6, tie_y + 0.25)
             if well is not None:
-                box(top, NWELL, first - 1.3, y0 - 0.3, last + 0.4, y_dev + height + 0.5)
+                box(top, NWELL, first - 1.3, well_y0, last + 0.4, well_y1)
                 box(top, PSD, first - 0.3, y_dev - 0.3, last + 0.3, y_dev + height + 0.3)
         self.right_edge = max(getattr(self, "right_edge", 0.0), x)
 
-        # tracks of the channel above
-        channel = y_dev + height + 1.1
-        nets = sorted(reach, key=self.order)
+    def pair(self, y0, lower, upper=None):
+        """Draw a lower row at base y0 and an optional upper row over their shared channel.
+
+        Each row is a list of groups, (well net or None, [Finger, ...]). Returns the base of
+        the next pair.
+        """
+        reach = {}
+        low_height = max(f.w for _, fingers in lower for f in fingers)
+        low_dev = y0 + 1.1
+        self.place(lower, low_dev, low_height, False, reach)
+        if upper:
+            nets = set(reach) | {net for _, fingers in upper for f in fingers for net in f.nets.values()}
+            nets |= {fingers[0].body for _, fingers in upper} | ({"vss"} if len(upper) > 1 else set())
+        else:
+            nets = set(reach)
+        nets = sorted(nets, key=self.order)
+        channel = low_dev + low_height + 1.1
         track_y = {net: channel + PITCH * i for i, net in enumerate(nets)}
+        channel_top = channel + PITCH * (len(nets) - 1)
+        if upper:
+            up_height = max(f.w for _, fingers in upper for f in fingers)
+            up_dev = channel_top + 1.1
+            self.place(upper, up_dev, up_height, True, reach)
+            end = up_dev + up_height + 1.1
+        else:
+            end = channel_top + 0.15
         for net, points in reach.items():
-            for px, py in points:
-                vwire(top, METAL2, px, py, track_y[net])
-                via(top, px, track_y[net], METAL3, METAL2)
+            for px, py, riser in points:
+                vwire(self.top, riser, px, py, track_y[net])
+                if riser == METAL4:
+                    via(self.top, px, track_y[net], METAL4, METAL3)
+                else:
+                    via(self.top, px, track_y[net], METAL3, METAL2)
         self.channels.append((reach, track_y))
-        return max(channel + PITCH * len(nets) + 0.6, y_dev + height + 2.7)
+        return end + 2.4
 
     def spines(self):
-        """Join each net's tracks over the rows on a Metal4 spine, and label the ports."""
+        """Join each net's tracks over the channels on a Metal4 spine, and label the ports."""
         top = self.top
         seen = {}
         for reach, track_y in self.channels:
@@ -274,7 +301,7 @@ class Rows:
         spine_x = {net: self.left_edge - 0.6 * i for i, net in enumerate(spanning)}
         for reach, track_y in self.channels:
             for net, points in reach.items():
-                xs = [px for px, _ in points]
+                xs = [px for px, _, _ in points]
                 start = spine_x.get(net, min(xs))
                 hwire(top, METAL3, start, max(xs), track_y[net])
                 if net in spine_x:

@@ -18,7 +18,7 @@ signoff run signoff/heila_core.toml --only drc,lvs     # the kit's DRC deck and 
 | cell | area (signoff, CELL.area_um2) | pictures |
 |---|---|---|
 | heila_dac | 12,819 um2 | `doc/plots/layout_heila_dac.png` |
-| heila_gm | 28,581 um2 | `doc/plots/layout_heila_gm.png` |
+| heila_gm | 25,038 um2 | `doc/plots/layout_heila_gm.png` |
 
 Both cells have their ports labelled on metal pins in the top cell: Metal2 and Metal3 in
 the DAC, Metal4 in the gm cell.
@@ -56,12 +56,16 @@ is left unplaced. Each schematic device is drawn as single fingers, which LVS me
 | tail | tail fingers with the four reference fingers spread among them, biasn, the amplifier tails |
 | input pair | ABBA: inputp, inputn, inputn, inputp halves in four n-wells, tied to inp or inn, with a substrate tie column between wells and a dummy at each end |
 
-Every row has its own tie strip underneath (substrate ties under the NMOS rows, n-well ties
-under the PMOS groups). Each terminal rises on Metal2 to a Metal3 track of its net in the
-channel above its row, and nets that reach more than one channel meet on Metal4 spines at
-the left. The inp and inn tracks and spines are kept at opposite ends of each channel and
-of the spine bundle, so the extracted coupling from inp to inn is below 1 fF, within the
-15 fF budget for coupling through the layout.
+The rows are drawn in pairs that share one wiring channel: the lower row has its gates
+towards the channel, and the upper row is turned over. Every row has its own tie strip on
+the side away from the channel (substrate ties for the NMOS rows, n-well ties for the PMOS
+groups). Each terminal of a lower row rises on Metal2, and each terminal of an upper row
+drops on Metal4, to a Metal3 track of its net in the channel, so the two rows' wires cannot
+meet. Nets that reach more than one channel meet on Metal4 spines at the left. The inp and
+inn tracks and spines are kept at opposite ends of each channel and of the spine bundle,
+with vss beside inp and vdd beside inn, so the extracted coupling from inp to inn is below
+1 fF, within the 15 fF budget for coupling through the layout. The largest couplings of
+the wells are to vgp (about 41 fF each), vss (20 fF, inp) and vdd (13 fF, inn).
 
 ## Kit rules measured by the project
 
