@@ -1,5 +1,6 @@
 """heila_gm layout"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -58,6 +59,10 @@ class Plan:
             raise ValueError(f"fingers not placed: {unplaced}")
 
 
+def width(fingers):
+    return sum(finger.l + 0.68 + Rows.GAP for finger in fingers)
+
+
 def interleave(plan, first, second, flip):
     """Fingers of two matched devices alternating, the order turned on every other row."""
     a, b = plan.take(first), plan.take(second)
@@ -77,15 +82,24 @@ def build(path, netlist):
     rows = Rows(top, PCells(library), PORTS, apart=("inp", "inn"))
     plan_rows = []
 
-    # sink stacks and their bias copies, one stack level a row
+    # sink stacks and their bias copies, one stack level in one or more rows
+    # Split a level into rows no wider than the input pair's row, so the cell stays compact.
+    inputs = plan.found["inputp"]
+    limit = (2 * inputs["ng"] + 2) * (inputs["l"] + 1.28) + 3 * Rows.GROUP_GAP
     sinks_a, sinks_b = plan.levels("sinka"), plan.levels("sinkb")
     copies = [plan.levels(prefix) for prefix in ("diodn", "followsink", "biasp")]
     for level, (a, b) in enumerate(zip(sinks_a, sinks_b)):
-        fingers = [plan.dummy(a, "vss")]
-        fingers += plan.take(copies[0][level]) + interleave(plan, a, b, level % 2)
-        fingers += plan.take(copies[1][level]) + plan.take(copies[2][level])
-        fingers += [plan.dummy(a, "vss")]
-        plan_rows.append((f"sink level {level + 1}", [(None, fingers)]))
+        first = plan.take(copies[0][level])
+        matched = interleave(plan, a, b, level % 2)
+        last = plan.take(copies[1][level]) + plan.take(copies[2][level])
+        parts = max(1, math.ceil(width(first + matched + last) / limit))
+        size = math.ceil(len(matched) / parts / 2) * 2
+        for part in range(parts):
+            fingers = [plan.dummy(a, "vss")] + (first if part == 0 else [])
+            fingers += matched[part * size:(part + 1) * size]
+            fingers += (last if part == parts - 1 else []) + [plan.dummy(a, "vss")]
+            name = f"sink level {level + 1}" + (f", part {part + 1} of {parts}" if parts > 1 else "")
+            plan_rows.append((name, [(None, fingers)]))
 
     # cascodes, cascode amplifier loads and the fold follower
     fingers = [plan.dummy("cascodea", "vss")] + interleave(plan, "cascodea", "cascodeb", False)
