@@ -49,7 +49,7 @@ is left unplaced. Each schematic device is drawn as single fingers, which LVS me
 
 | row (bottom to top) | contents |
 |---|---|
-| one row for each sink level | sinka and sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
+| one row for each sink level, split over more rows where a level is wider than the input pair's row | sinka and sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
 | cascodes | cascodea and cascodeb alternating, the cascode amplifier loads, the fold follower |
 | mirror | mirrora and mirrorb alternating at each stack level, dummies, the PMOS cascodes and their bias stack |
 | cascode amplifiers | auxsense and auxref of both sides |
