@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import Finger, PCells, Rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "vgp", "trp", "trn"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "ib", "vgpp", "vgpn", "trp", "trn"]
 
 
 def devices(netlist):

@@ -14,7 +14,7 @@ import heila_gm  # noqa: E402
 
 PORTS = {
     "heila_dac": ["vdd", "vss", "os0", "os1", "os2", "os3", "os4", "os5", "ib", "trp", "trn"],
-    "heila_gm": ["vdd", "vss", "inp", "inn", "out", "ib", "vgp", "trp", "trn"],
+    "heila_gm": ["vdd", "vss", "inp", "inn", "out", "ib", "vgpp", "vgpn", "trp", "trn"],
 }
 PIN_LAYERS = {(8, 2), (10, 2), (30, 2), (50, 2)}
 

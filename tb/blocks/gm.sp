@@ -9,7 +9,7 @@ vcm cm 0 0.6
 * The replica's source is forced 0.2 V above its well by an ideal source, which only a
 * block bench may do, so both pairs below sit at V_SW 0.2 V at every common mode.
 vsw rsource cm 0.2
-xreplica vgp vgp rsource cm sg13_lv_pmos w=10u l=10u ng=1
+xreplica vgp vgp rsource cm sg13_lv_pmos w=20u l=10u ng=2
 ireplica vgp 0 37.5n
 cgate vgp vdd 2p
 
@@ -25,16 +25,159 @@ vampinp inpamp cm 0
 bservo inn_amp cm v = 0.3*tanh(1e10*i(vampout)/0.3)
 vampout outamp 0 0.6
 cload outamp 0 1p
-xamp vdd 0 inpamp inn_amp outamp ibamp vgp trpamp trnamp heila_gm
+xamp vdd 0 inpamp inn_amp outamp ibamp vgp vgp trpamp trnamp heila_gm
 
 * Probe cell for transconductance and node capacitances
 * The probe's output has no load, so out_cap is the cell's own capacitance.
 vprobeinp inpprobe cm 0 ac 0.5
 vprobeinn innprobe cm 0 ac 0.5 180
 vprobeout outprobe 0 0.6 ac 0
-xprobe vdd 0 inpprobe innprobe outprobe ibprobe vgp trpprobe trnprobe heila_gm
+xprobe vdd 0 inpprobe innprobe outprobe ibprobe vgp vgp trpprobe trnprobe heila_gm
 
 .control
+* Offset shares at 0.6 V
+* Step each device's threshold alone, read the servo cell's offset at its wells, and weight
+* it by the kit's mismatch sigma for the device's area (sg13g2_moslv_mismatch.lib: 3.9 and
+* 2.2 mV um for the threshold, 0.5 and 0.33 % um for the current factor, NMOS and PMOS).
+* A current factor error of x is a threshold error of x ID/gm, so it is scaled from the same
+* step: stepping factuo itself stopped the operating point at ff_hot. Every device of a
+* stack has its own draw.
+op
+let offset_base = v(inn_amp) - v(cm)
+set offset_base = "$&offset_base"
+set step = 1e-3
+set avt_nmos = 3.9e-3
+set avt_pmos = 2.2e-3
+set au_nmos = 5e-3
+set au_pmos = 3.3e-3
+set total = 0
+
+* input pair
+set sumsq = 0
+foreach dev xinputp xinputn
+  let area = @n.xamp.{$dev}.nsg13_lv_pmos[w] * @n.xamp.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_pmos * @n.xamp.{$dev}.nsg13_lv_pmos[ids] / @n.xamp.{$dev}.nsg13_lv_pmos[gm] * $au_pmos
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_pair_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* folding sinks
+set sumsq = 0
+foreach dev xsinka1 xsinka2 xsinka3 xsinka4 xsinka5 xsinka6 xsinka7 xsinka8 xsinka9 xsinka10 xsinka11 xsinka12 xsinka13 xsinka14 xsinkb1 xsinkb2 xsinkb3 xsinkb4 xsinkb5 xsinkb6 xsinkb7 xsinkb8 xsinkb9 xsinkb10 xsinkb11 xsinkb12 xsinkb13 xsinkb14
+  let area = @n.xamp.{$dev}.nsg13_lv_nmos[w] * @n.xamp.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_nmos * @n.xamp.{$dev}.nsg13_lv_nmos[ids] / @n.xamp.{$dev}.nsg13_lv_nmos[gm] * $au_nmos
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_sinks_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* PMOS mirror
+set sumsq = 0
+foreach dev xmirrora1 xmirrora2 xmirrora3 xmirrora4 xmirrorb1 xmirrorb2 xmirrorb3 xmirrorb4
+  let area = @n.xamp.{$dev}.nsg13_lv_pmos[w] * @n.xamp.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_pmos * @n.xamp.{$dev}.nsg13_lv_pmos[ids] / @n.xamp.{$dev}.nsg13_lv_pmos[gm] * $au_pmos
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_mirror_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* NMOS cascodes
+set sumsq = 0
+foreach dev xcascodea xcascodeb
+  let area = @n.xamp.{$dev}.nsg13_lv_nmos[w] * @n.xamp.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_nmos * @n.xamp.{$dev}.nsg13_lv_nmos[ids] / @n.xamp.{$dev}.nsg13_lv_nmos[gm] * $au_nmos
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+
+* PMOS cascodes
+foreach dev xcascodepa xcascodepb
+  let area = @n.xamp.{$dev}.nsg13_lv_pmos[w] * @n.xamp.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_pmos * @n.xamp.{$dev}.nsg13_lv_pmos[ids] / @n.xamp.{$dev}.nsg13_lv_pmos[gm] * $au_pmos
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_cascodes_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* cascode amplifier inputs
+set sumsq = 0
+foreach dev xauxsensea xauxrefa xauxsenseb xauxrefb
+  let area = @n.xamp.{$dev}.nsg13_lv_pmos[w] * @n.xamp.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_pmos * @n.xamp.{$dev}.nsg13_lv_pmos[ids] / @n.xamp.{$dev}.nsg13_lv_pmos[gm] * $au_pmos
+  alter @n.xamp.{$dev}.nsg13_lv_pmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+
+* cascode amplifier loads
+foreach dev xauxdioda1 xauxdioda2 xauxloada1 xauxloada2 xauxdiodb1 xauxdiodb2 xauxloadb1 xauxloadb2
+  let area = @n.xamp.{$dev}.nsg13_lv_nmos[w] * @n.xamp.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(inn_amp) - v(cm) - $offset_base) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  let share_u = share_vt / $avt_nmos * @n.xamp.{$dev}.nsg13_lv_nmos[ids] / @n.xamp.{$dev}.nsg13_lv_nmos[gm] * $au_nmos
+  alter @n.xamp.{$dev}.nsg13_lv_nmos[delvto] = 0
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_amplifiers_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+let total_mv = 1e3 * sqrt($total)
+echo "offset_sigma_mv = $&total_mv"
+
 op
 let vddv = v(vdd)
 let cmhiv = vddv - 0.3
@@ -133,7 +276,9 @@ foreach cmv 0.3 0.6 $cmhi
 
   * Sweep the forced output with the servo closed
   dc vampout 0.6 0.1 -0.01
-  dc vampout 0.1 $vmax 0.005
+  * Start the sweep at 0.15 V, because its first point at 0.1 V with the wells at 0.3 V
+  * found no operating point.
+  dc vampout 0.15 $vmax 0.005
   let gain = -1 / deriv(v(inn_amp))
   let gain_db = 20 * log10(abs(gain))
   meas dc gain_mid find gain_db at=0.6

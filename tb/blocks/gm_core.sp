@@ -9,7 +9,7 @@ vcm cm 0 0.6
 * The replica's source is forced 0.2 V above its well by an ideal source, so the pair sits
 * at V_SW 0.2 V as in the block bench.
 vsw rsource cm 0.2
-xreplica vgp vgp rsource cm sg13_lv_pmos w=10u l=10u ng=1
+xreplica vgp vgp rsource cm sg13_lv_pmos w=20u l=10u ng=2
 ireplica vgp 0 37.5n
 cgate vgp vdd 2p
 
@@ -23,7 +23,7 @@ vampinp inpamp cm 0
 bservo inn_amp cm v = 0.3*tanh(1e10*i(vampout)/0.3)
 vampout outamp 0 0.6
 cload outamp 0 1p
-xamp vdd 0 inpamp inn_amp outamp ibamp vgp trpamp trnamp heila_gm
+xamp vdd 0 inpamp inn_amp outamp ibamp vgp vgp trpamp trnamp heila_gm
 
 .control
 op
