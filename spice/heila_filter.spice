@@ -8,19 +8,29 @@ xbias vdd vss fc0 fc1 fc2 fc3 nf ib_gm1 ib_gm2 ib_gm3 ib_dac ib_buf vgp1 vgp2 vg
 xdac vdd vss os0 os1 os2 os3 os4 os5 ib_dac trp trn heila_dac
 
 * input prefilter
-* A 150 kHz pole ahead of gm1's well keeps 1 MHz ripple out of the bulk-driven pair, where its
+* A 100 kHz pole ahead of gm1's well keeps 1 MHz ripple out of the bulk-driven pair, where its
 * square-law part would shift the average, and off gm1's gate-bulk path into nf.
 xrpre in inw vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 9 uV of noise in the band
-xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF with the 0.8 pF well, a 150 kHz pole
+xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF, with the 1.75 pF well a 105 kHz pole
+
+* gm1's gate nets
+* Feed gm1's two gates from vgp1 through a resistor each and decouple each gate alone. The
+* in well's gate-bulk charge then meets two RC sections before the nf well, where one shared
+* net passed it straight on. The resistors carry only the gates' tunnelling current, and
+* the two are equal, so the gates keep the replica's DC.
+xrgate1p vgp1 vgp1p vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 15 uV more noise than one shared net; 250 kOhm raised the 5 kHz gain 0.29 dB at tt
+xrgate1n vgp1 vgp1n vss rhigh w=0.5u l=150u b=0 $ matches xrgate1p, so both gates drop alike
+xcgate1p vgp1p vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xcgate1n vgp1n vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
 
 * integrators and damping
-xgm1 vdd vss inw nf n1 ib_gm1 vgp1 trp trn heila_gm
-xgm2 vdd vss n1 nf nf ib_gm2 vgp2 open2p open2n heila_gm
-xgm3 vdd vss nf n1 n1 ib_gm3 vgp3 open3p open3n heila_gm
-xc1a n1 vss cap_cmim w=64u l=64u $ 6.1 pF, two halves so each stays a regular MIM size
-xc1b n1 vss cap_cmim w=64u l=64u $ 12.3 pF with the wells of gm2 and gm3 make the 14 pF node
-xc2a nf vss cap_cmim w=62u l=62u $ 5.8 pF, two halves as on n1
-xc2b nf vss cap_cmim w=62u l=62u $ nf carries four wells and the replicas besides
+xgm1 vdd vss inw nf n1 ib_gm1 vgp1p vgp1n trp trn heila_gm
+xgm2 vdd vss n1 nf nf ib_gm2 vgp2 vgp2 open2p open2n heila_gm
+xgm3 vdd vss nf n1 n1 ib_gm3 vgp3 vgp3 open3p open3n heila_gm
+xc1a n1 vss cap_cmim w=67u l=67u $ 6.7 pF, two halves so each stays a regular MIM size
+xc1b n1 vss cap_cmim w=67u l=67u $ 13.4 pF and the 800 um2 wells of gm2 and gm3 (3.5 pF)
+xc2a nf vss cap_cmim w=58u l=58u $ 5.0 pF, two halves as on n1
+xc2b nf vss cap_cmim w=58u l=58u $ nf carries four 800 um2 wells (7 pF) and the replicas besides
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
