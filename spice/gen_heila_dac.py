@@ -44,14 +44,6 @@ a(f"* one unit finger of {WU:g}u in a stack of {NSTACK}, L 50u, ib / 190")
 L.extend(stack("sourcefixed", "unitfixed", "vdd", "ib", WU, 1, NSTACK, "sourcefixed"))
 a("xswitchfixedn trn vss unitfixed vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ same as a bit switch")
 a("xswitchfixedp trp vdd unitfixed vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ same as a bit switch, always off")
-a("")
-a("* Wire loads")
-for k in range(6):
-    a(f"cw_unit{k} unit{k} vss 2f $ wire load estimate")
-a("cw_unitfixed unitfixed vss 2f $ wire load estimate")
-for k in range(6):
-    a(f"cw_osbar{k} osbar{k} vss 2f $ wire load estimate")
-    a(f"cw_ostrue{k} ostrue{k} vss 2f $ wire load estimate")
 a(".ends")
 folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
 out = folder / "heila_dac.spice"

@@ -94,25 +94,4 @@ xsourcefixed4 sourcefixed3 ib sourcefixed4 vdd sg13_lv_pmos w=0.3u l=10u ng=1
 xsourcefixed5 sourcefixed4 ib vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 xswitchfixedn trn vss unitfixed vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ same as a bit switch
 xswitchfixedp trp vdd unitfixed vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ same as a bit switch, always off
-
-* Wire loads
-cw_unit0 unit0 vss 2f $ wire load estimate
-cw_unit1 unit1 vss 2f $ wire load estimate
-cw_unit2 unit2 vss 2f $ wire load estimate
-cw_unit3 unit3 vss 2f $ wire load estimate
-cw_unit4 unit4 vss 2f $ wire load estimate
-cw_unit5 unit5 vss 2f $ wire load estimate
-cw_unitfixed unitfixed vss 2f $ wire load estimate
-cw_osbar0 osbar0 vss 2f $ wire load estimate
-cw_ostrue0 ostrue0 vss 2f $ wire load estimate
-cw_osbar1 osbar1 vss 2f $ wire load estimate
-cw_ostrue1 ostrue1 vss 2f $ wire load estimate
-cw_osbar2 osbar2 vss 2f $ wire load estimate
-cw_ostrue2 ostrue2 vss 2f $ wire load estimate
-cw_osbar3 osbar3 vss 2f $ wire load estimate
-cw_ostrue3 ostrue3 vss 2f $ wire load estimate
-cw_osbar4 osbar4 vss 2f $ wire load estimate
-cw_ostrue4 ostrue4 vss 2f $ wire load estimate
-cw_osbar5 osbar5 vss 2f $ wire load estimate
-cw_ostrue5 ostrue5 vss 2f $ wire load estimate
 .ends
