@@ -22,7 +22,8 @@ ac dec 40 10 10meg
 meas ac g_dc find vdb(out) at=10
 meas ac g_1m find vdb(out) at=1e6
 meas ac g_5k find vdb(out) at=5e3
-meas ac f_3db when vdb(out)=-3.0103 fall=1
+let g_3db = g_dc - 3.0103
+meas ac f_3db when vdb(out)=$&g_3db fall=1
 let atten = g_dc - g_1m
 echo "atten_1mhz_db = $&atten"
 let shape = g_5k - g_dc
