@@ -14,7 +14,7 @@ xinputn trp vgpn source inn sg13_lv_pmos w=80u l=10u ng=8 $ as xinputp
 
 * Folding sinks
 * 1960 um2 stack of fourteen for offset, the first stack's W/L at 187.5 nA, so the fold leg
-* carries 37.5 nA; five 37.5 nA fingers a level, gm/ID 15, table tt
+* carries about 35 nA; five fingers a level
 xsinka1 trn vbn sinka1 vss sg13_lv_nmos w=14u l=10u ng=5
 xsinka2 sinka1 vbn sinka2 vss sg13_lv_nmos w=14u l=10u ng=5
 xsinka3 sinka2 vbn sinka3 vss sg13_lv_nmos w=14u l=10u ng=5
@@ -48,8 +48,8 @@ xsinkb14 sinkb13 vbn vss vss sg13_lv_nmos w=14u l=10u ng=5
 * Regulated NMOS cascodes
 * Regulate the cascodes, since sg13_lv_nmos has gds/ID near 0.5 /V even at L 10u and a plain
 * cascode leaves the cell near 55 dB.
-xcascodea mirror gatea trn vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 29 at 37.5 nA with 0.2 V of source bias, saturated at 0.1 V
-xcascodeb out gateb trp vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 29 at 37.5 nA with 0.2 V of source bias, saturated at 0.1 V
+xcascodea mirror gatea trn vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 30 at 35 nA with 0.2 V of source bias, saturated at 0.1 V
+xcascodeb out gateb trp vss sg13_lv_nmos w=4u l=10u ng=1 $ gm/ID 30 at 35 nA with 0.2 V of source bias, saturated at 0.1 V
 
 * Cascode amplifiers
 xauxtaila auxa ib vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ one 25 nA reference finger
@@ -74,18 +74,18 @@ xauxloadb2 auxoutb1 auxloadb vss vss sg13_lv_nmos w=2u l=10u ng=1
 * PMOS cascode mirror
 * Keep the mirror devices small, because 240 um2 ones put the mirror pole near 30 kHz and
 * 9 degrees of lag into gm at 10 kHz.
-* 16 um2, gm/ID 13 at 37.5 nA, table tt
+* 32 um2 in four, 35 nA
 xmirrora1 draina mirror mirrora1 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrora2 mirrora1 mirror mirrora2 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrora3 mirrora2 mirror mirrora3 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrora4 mirrora3 mirror vdd vdd sg13_lv_pmos w=1u l=8u ng=1
-* 16 um2, gm/ID 13 at 37.5 nA, table tt
+* 32 um2 in four, 35 nA
 xmirrorb1 drainb mirror mirrorb1 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrorb2 mirrorb1 mirror mirrorb2 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrorb3 mirrorb2 mirror mirrorb3 vdd sg13_lv_pmos w=1u l=8u ng=1
 xmirrorb4 mirrorb3 mirror vdd vdd sg13_lv_pmos w=1u l=8u ng=1
-xcascodepa mirror vcp draina vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 27 at 37.5 nA, saturated at 0.12 V
-xcascodepb out vcp drainb vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 27 at 37.5 nA, saturated at 0.12 V
+xcascodepa mirror vcp draina vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 27 at 35 nA, saturated at 0.12 V
+xcascodepb out vcp drainb vdd sg13_lv_pmos w=8u l=10u ng=1 $ gm/ID 27 at 35 nA, saturated at 0.12 V
 
 * Sink bias
 xbiasn vbn ib vdd vdd sg13_lv_pmos w=12u l=5u ng=3 $ three 25 nA reference fingers
@@ -126,7 +126,7 @@ xfollowsink13 followsink12 vbn followsink13 vss sg13_lv_nmos w=5.6u l=10u ng=2
 xfollowsink14 followsink13 vbn vss vss sg13_lv_nmos w=5.6u l=10u ng=2
 
 * PMOS cascode bias
-* stack of four, gm/ID 9 at 37.5 nA, the PMOS cascodes' current, leaves 0.17 V across the mirror, table tt
+* stack of four at the PMOS cascodes' current, leaves 0.14 V across the mirror at the top of the swing
 xdiodp1 vcp vcp diodp1 vdd sg13_lv_pmos w=1.5u l=10u ng=1
 xdiodp2 diodp1 vcp diodp2 vdd sg13_lv_pmos w=1.5u l=10u ng=1
 xdiodp3 diodp2 vcp diodp3 vdd sg13_lv_pmos w=1.5u l=10u ng=1
