@@ -10,15 +10,17 @@ renders the pictures in `doc/plots/`. Nothing under `build/` is committed.
 ```
 make layout
 signoff extract signoff/heila_core.toml heila_dac     # LVS match and C-only extraction, seconds
-signoff run signoff/heila_core.toml --only drc,lvs     # the kit's DRC deck and the full LVS check
+signoff run signoff/heila_core.toml                    # DRC, LVS, extraction, the rows on each cell, the fault
 ```
 
 ## Cells
 
-| cell | area (signoff, CELL.area_um2) | pictures |
-|---|---|---|
-| heila_dac | 12,819 um2 | `doc/plots/layout_heila_dac.png` |
-| heila_gm | 25,038 um2 | `doc/plots/layout_heila_gm.png` |
+| cell | area (signoff, CELL.area_um2) | extracted wiring (CELL.wiring_fF) | pictures |
+|---|---|---|---|
+| heila_dac | 12,819 um2 | 2,022 fF | `doc/plots/layout_heila_dac.png` |
+| heila_gm | 57,004 um2 | 4,107 fF | `doc/plots/layout_heila_gm.png` |
+
+The figures are from `signoff run signoff/heila_core.toml`.
 
 Both cells have their ports labelled on metal pins in the top cell: Metal2 and Metal3 in
 the DAC, Metal4 in the gm cell.
@@ -49,12 +51,12 @@ is left unplaced. Each schematic device is drawn as single fingers, which LVS me
 
 | row (bottom to top) | contents |
 |---|---|
-| one row for each sink level, split over more rows where a level is wider than the input pair's row | sinka and sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
+| one row for each of the 14 sink levels, split over more rows where a level is wider than the input pair's row | five sinka and five sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
 | cascodes | cascodea and cascodeb alternating, the cascode amplifier loads, the fold follower |
 | mirror | mirrora and mirrorb alternating at each stack level, dummies, the PMOS cascodes and their bias stack |
 | cascode amplifiers | auxsense and auxref of both sides |
 | tail | tail fingers with the four reference fingers spread among them, biasn, the amplifier tails |
-| input pair | ABBA: inputp, inputn, inputn, inputp halves in four n-wells, tied to inp or inn, with a substrate tie column between wells and a dummy at each end |
+| input pair | ABBA: inputp, inputn, inputn, inputp halves of four 10/10 um fingers (400 um2) in four n-wells, tied to inp or inn, with a substrate tie column between wells and a dummy at each end |
 
 The rows are drawn in pairs that share one wiring channel: the lower row has its gates
 towards the channel, and the upper row is turned over. Every row has its own tie strip on
@@ -63,9 +65,14 @@ groups). Each terminal of a lower row rises on Metal2, and each terminal of an u
 drops on Metal4, to a Metal3 track of its net in the channel, so the two rows' wires cannot
 meet. Nets that reach more than one channel meet on Metal4 spines at the left. The inp and
 inn tracks and spines are kept at opposite ends of each channel and of the spine bundle,
-with vss beside inp and vdd beside inn, so the extracted coupling from inp to inn is below
-1 fF, within the 15 fF budget for coupling through the layout. The largest couplings of
-the wells are to vgp (about 41 fF each), vss (20 fF, inp) and vdd (13 fF, inn).
+with vss beside inp and vdd beside inn, so the extracted coupling from inp to inn is 0.2 fF,
+within the 15 fF budget for coupling through the layout.
+
+Each input device has its own gate port, vgpp on the inp side and vgpn on the inn side, so
+that gm1's two gates can sit on separate nets. The extraction puts 82 fF from each well to
+its own gate, 26 fF between vgpp and vgpn, 20 fF from inn to vgpp and 2 fF from inp to vgpn.
+Against the 2 pF and the 1.75 pF of gate-bulk capacitance on each of gm1's gate nets, the
+two cross terms carry less than 1 % of the in-side gate's signal over to the other side.
 
 ## Kit rules measured by the project
 
@@ -90,7 +97,16 @@ and checks their ports, their placement and these rules.
 
 ## Status
 
-Both cells pass the kit's DRC deck with no violation. Both match their schematics in
-netgen (`signoff extract`). The full LVS check fails until the schematics drop their
-estimated wire loads (`cw_*`), which are ideal capacitors, see
-`doc/failures/layout_schematic_wire_loads.md`.
+`signoff run signoff/heila_core.toml` passes: both cells are clean in the kit's DRC deck,
+both match their schematics in the full LVS check, and the rows on each cell alone are met
+on the extracted netlists at tt, ss_cold and ff_hot.
+
+| row | extracted figure | limit |
+|---|---|---|
+| gm_dc_gain | 80.2 dB (ff_hot) to 87.5 dB | at least 64 dB |
+| dac_step_error | 0.005 LSB (ss_cold) | at most 0.5 LSB |
+| fault dac_unit_miswired | caught by LVS | |
+
+The schematics carry no estimated wire loads, which an LVS check refuses, see
+`doc/failures/layout_schematic_wire_loads.md`. The whole-filter benches of
+`signoff/heila.toml` still simulate the schematics of both cells.
