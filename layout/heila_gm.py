@@ -80,6 +80,9 @@ def build(path, netlist):
     plan = Plan(devices(netlist))
     # keep the two wells' wiring apart, so the layout adds little coupling from in to nf
     rows = Rows(top, PCells(library), PORTS, apart=("inp", "inn"))
+
+    # keep each gate net on its own well's side, so gm1's split gate nets stay apart too
+    rows.rank.update({"vgpp": 0.25, "vgpn": 1.75})
     plan_rows = []
 
     # sink stacks and their bias copies, one stack level in one or more rows

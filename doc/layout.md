@@ -18,7 +18,7 @@ signoff run signoff/heila_core.toml                    # DRC, LVS, extraction, t
 | cell | area (signoff, CELL.area_um2) | extracted wiring (CELL.wiring_fF) | pictures |
 |---|---|---|---|
 | heila_dac | 12,819 um2 | 2,022 fF | `doc/plots/layout_heila_dac.png` |
-| heila_gm | 57,004 um2 | 4,107 fF | `doc/plots/layout_heila_gm.png` |
+| heila_gm | 57,004 um2 | 4,137 fF | `doc/plots/layout_heila_gm.png` |
 
 The figures are from `signoff run signoff/heila_core.toml`.
 
@@ -69,10 +69,12 @@ with vss beside inp and vdd beside inn, so the extracted coupling from inp to in
 within the 15 fF budget for coupling through the layout.
 
 Each input device has its own gate port, vgpp on the inp side and vgpn on the inn side, so
-that gm1's two gates can sit on separate nets. The extraction puts 82 fF from each well to
-its own gate, 26 fF between vgpp and vgpn, 20 fF from inn to vgpp and 2 fF from inp to vgpn.
-Against the 2 pF and the 1.75 pF of gate-bulk capacitance on each of gm1's gate nets, the
-two cross terms carry less than 1 % of the in-side gate's signal over to the other side.
+that gm1's two gates can sit on separate nets. Their tracks and spines keep to their own
+well's side, vgpp between inp and vss and vgpn between vdd and inn. The extraction puts
+112 fF from inp to vgpp and 101 fF from inn to vgpn, which only add to each device's own
+gate-bulk capacitance, and leaves 0.3 fF between vgpp and vgpn, 0.06 fF from inn to vgpp
+and 2 fF from inp to vgpn. With the two gate nets side by side in the channels, the
+coupling between them was 26 fF.
 
 ## Kit rules measured by the project
 

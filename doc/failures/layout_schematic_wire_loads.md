@@ -17,7 +17,7 @@ drawn. An ideal capacitor has no layout, so the LVS check refuses the schematic.
 
 `spice/gen_heila_dac.py` and `spice/gen_heila_gm.py` no longer type out any wire load, and
 both netlists were typed out again. The extracted netlists carry the real wiring instead
-(2,022 fF in the DAC and 4,107 fF in the resized gm cell, mostly coupling between the cell's
+(2,022 fF in the DAC and 4,137 fF in the resized gm cell, mostly coupling between the cell's
 own nets). `signoff run signoff/heila_core.toml` now passes the full LVS check on both
 cells, catches the planted fault `dac_unit_miswired` in LVS, and meets both rows of
 `signoff/heila_core.toml` on the extracted netlists at every corner.
