@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all setup typical plots crossings gmid netlists test check signoff clean
+.PHONY: all setup typical plots crossings gmid netlists layout test check signoff clean
 
 all: typical
 
@@ -43,6 +43,13 @@ netlists:
 	$(PYTHON) spice/gen_heila_gm.py
 	$(PYTHON) spice/gen_heila_dac.py
 
+# drawn core, its two kit rules and its pictures
+layout: setup
+	$(PYTHON) layout/heila_dac.py build/layout/heila_dac.gds
+	$(PYTHON) layout/heila_gm.py build/layout/heila_gm.gds
+	$(PYTHON) layout/rules.py build/layout/heila_dac.gds build/layout/heila_gm.gds
+	$(PYTHON) layout/plot.py build/layout/heila_dac.gds build/layout/heila_gm.gds
+
 build/gmid/tt.csv: heila/gmid.py heila/sim.py
 	$(PYTHON) -m heila.gmid
 
@@ -55,7 +62,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-check: gmid test signoff
+check: gmid layout test signoff
 
 clean:
 	rm -rf build
