@@ -9,7 +9,9 @@ from pathlib import Path
 
 from heila import sim
 
-FAILURE = re.compile(r"^\s*(Error|error)\b|fatal|gmin stepping failed|source stepping failed"
+# A failed dynamic or true gmin stepping is followed by the next method, and only a failed
+# source stepping leaves the operating point to a transient, so that is the failure
+FAILURE = re.compile(r"^\s*(Error|error)\b|fatal|source stepping failed"
                      r"|Transient op started|timestep too small|simulation\(s\) aborted"
                      r"|doAnalyses: ", re.M | re.I)
 

@@ -128,8 +128,8 @@ def state_lines(text, keyword=".nodeset"):
 
 
 def converged(log):
-    """The operating point came from Newton, not from the fallbacks that can mislead."""
-    return not re.search(r"gmin stepping failed|source stepping failed|Transient op started", log)
+    """The operating point came from Newton or gmin stepping, not from the transient fallback."""
+    return not re.search(r"source stepping failed|Transient op started", log)
 
 
 def include_cells(*names):

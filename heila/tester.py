@@ -11,7 +11,7 @@ from heila import sim, trim
 from heila.session import Session
 
 IN_V = 0.6
-READ_OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-7"
+READ_OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-7 itl1=400"
 LOGIC_MARGIN = 0.1
 STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -93,6 +93,12 @@ def test_failed_analyses_fail(answer):
         Answers(answer).values(["offset_v"], ["op"])
 
 
+def test_gmin_stepping_that_completes_passes():
+    answer = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Note: True gmin stepping completed\noffset_v = 6.9e-4\n")
+    assert Answers(answer).values(["offset_v"], ["op"])["offset_v"] == pytest.approx(6.9e-4)
+
+
 def test_plain_notes_pass():
     answer = "Note: Starting dynamic gmin stepping\noffset_v = 2e-3\n"
     assert Answers(answer).values(["offset_v"], ["op"])["offset_v"] == pytest.approx(2e-3)
