@@ -33,17 +33,18 @@ xc2a nf vss cap_cmim w=58u l=58u $ 5.0 pF, two halves as on n1
 xc2b nf vss cap_cmim w=58u l=58u $ nf carries four 800 um2 wells (7 pF) and the replicas besides
 
 * gm1 gate pull-down
-* Pull both of gm1's gates down while the in well sits below the in-side gate, so that gm1's
-* common source follows a falling input instead of forward-biasing the in-side well. Pull at
-* the gates themselves, since their 490 kOhm feeds would slow a pull on vgp1.
+* Pull both of gm1's gates down while the in well sits more than about 0.12 V below nf, so
+* that gm1's common source follows a falling input instead of forward-biasing the in-side
+* well. The pair compares inw with nf, which the DC loop holds equal, so the threshold does
+* not move with V_SW0 or the pair's V_SG. Pull at the gates, behind their 490 kOhm feeds.
 xpd_tail pd_source ib_gm1 vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ 25 nA, one gm1 reference finger
-xpd_in pd_trip inw pd_source pd_source sg13_lv_pmos w=20u l=2u ng=2 $ wide for a low V_SG at the top of the range
-xpd_gate vss vgp1p pd_source pd_source sg13_lv_pmos w=20u l=2u ng=2 $ matches the in side
+xpd_in pd_trip inw pd_source pd_source sg13_lv_pmos w=1u l=2u ng=1 $ 1/32 of the nf side, takes half the tail 3.5 n U_T below nf
+xpd_nf vss nf pd_source pd_source sg13_lv_pmos w=32u l=2u ng=4 $ carries the tail while the well follows nf
 xpd_copy pd_ref ib_gm1 vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ 25 nA reference
 xpd_diode pd_ref pd_ref vss vss sg13_lv_nmos w=5u l=5u ng=1 $ 25 nA
 xpd_sink pd_trip pd_ref vss vss sg13_lv_nmos w=2.5u l=5u ng=1 $ 12.5 nA, half the tail, so the trip node swings to a rail
-xpd_pullp vgp1p pd_trip vss vss sg13_lv_nmos w=10u l=0.5u ng=1 $ outruns the replica source once tripped
-xpd_pulln vgp1n pd_trip vss vss sg13_lv_nmos w=10u l=0.5u ng=1 $ the nf side's gate alike
+xpd_pullp vgp1p pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ microamps once tripped, long so that it leaks little hot
+xpd_pulln vgp1n pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ the nf side's gate alike
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
