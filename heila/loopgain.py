@@ -107,6 +107,7 @@ def gm_deck(header, netlist, loop):
     """The gm cell at 0.6 V in and out, its output on the n1 node's capacitance, one loop broken."""
     cell, device, terminal = LOOPS[loop]
     broken = break_cell(netlist, cell, device, terminal, "heila_gm_broken")
+    instance = "xcell " + " ".join(bench_net(port) for port in broken.split("\n")[0].split()[2:])
     return f"""gm cell loop gain, {loop}
 .include {header}
 .include {netlist_path()}
@@ -125,7 +126,7 @@ ibias ib 0 100n
 
 * cell with its output on 14 pF, held at 0.6 V at DC through a large inductor, so that the
 * servo on inn sees the held output's current as in the gm block bench, while AC sees no hold
-xcell vdd 0 cm inn out ib vgp trp trn driver load heila_gm_broken
+{instance} heila_gm_broken
 cload out 0 14p
 vhold hold 0 0.6
 lhold hold out 1e9
@@ -134,6 +135,19 @@ bservo inn cm v = 0.3*tanh(1e10*i(vhold)/0.3)
 * break of the loop
 {injection('driver', 'load')}.end
 """
+
+
+GM_NETS = {"vdd": "vdd", "vss": "0", "inp": "cm", "inn": "inn", "out": "out", "ib": "ib",
+           "trp": "trp", "trn": "trn", "loop_driver": "driver", "loop_load": "load"}
+
+
+def bench_net(port):
+    """The bench's net for a port of the gm cell; every gate port goes to the replica's gate."""
+    if port.startswith("vgp"):
+        return "vgp"
+    if port not in GM_NETS:
+        raise sim.SimulationError(f"the loop bench has no net for the gm cell's port {port}")
+    return GM_NETS[port]
 
 
 def netlist_path():

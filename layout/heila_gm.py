@@ -122,10 +122,10 @@ def build(path, netlist):
         fingers += plan.take(name)
     plan_rows.append(("mirror", [("vdd", fingers)]))
 
-    # cascode amplifier inputs
+    # cascode amplifier inputs and their compensation
     fingers = []
     for side in "ab":
-        fingers += plan.take(f"auxsense{side}") + plan.take(f"auxref{side}")
+        fingers += plan.take(f"auxsense{side}") + plan.take(f"auxref{side}") + plan.take(f"comp{side}")
     plan_rows.append(("cascode amplifiers", [("vdd", fingers)]))
 
     # reference-finger devices: the tail around the reference, the sink bias and the amplifier tails

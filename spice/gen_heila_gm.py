@@ -56,6 +56,8 @@ for side, sense in (("a", "trn"), ("b", "trp")):
     a("* mirror of the diode stack")
     L += stack(f"auxload{side}", f"gate{side}", f"auxload{side}", "vss", "vss", N, "2u", "10u", 1, 2,
                f"auxout{side}")
+    a(f"xcomp{side} vdd gate{side} vdd vdd sg13_lv_pmos w=6u l=5u ng=1 $ 0.45 pF of inverted gate on the "
+      "amplifier's output, 60 degrees in the cascode loop")
 a("")
 a("* PMOS cascode mirror")
 a("* Keep the mirror devices small, because 240 um2 ones put the mirror pole near 30 kHz and")

@@ -61,6 +61,7 @@ xauxdioda2 auxdioda1 auxloada vss vss sg13_lv_nmos w=2u l=10u ng=1
 * mirror of the diode stack
 xauxloada1 gatea auxloada auxouta1 vss sg13_lv_nmos w=2u l=10u ng=1
 xauxloada2 auxouta1 auxloada vss vss sg13_lv_nmos w=2u l=10u ng=1
+xcompa vdd gatea vdd vdd sg13_lv_pmos w=6u l=5u ng=1 $ 0.45 pF of inverted gate on the amplifier's output, 60 degrees in the cascode loop
 xauxtailb auxb ib vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ one 25 nA reference finger
 xauxsenseb gateb trp auxb vdd sg13_lv_pmos w=4u l=10u ng=1 $ gm/ID 29 at 12.5 nA, the well at vdd raises V_SG to keep 0.2 V of V_SD
 xauxrefb auxloadb vref auxb vdd sg13_lv_pmos w=4u l=10u ng=1 $ matches the sense device
@@ -70,6 +71,7 @@ xauxdiodb2 auxdiodb1 auxloadb vss vss sg13_lv_nmos w=2u l=10u ng=1
 * mirror of the diode stack
 xauxloadb1 gateb auxloadb auxoutb1 vss sg13_lv_nmos w=2u l=10u ng=1
 xauxloadb2 auxoutb1 auxloadb vss vss sg13_lv_nmos w=2u l=10u ng=1
+xcompb vdd gateb vdd vdd sg13_lv_pmos w=6u l=5u ng=1 $ 0.45 pF of inverted gate on the amplifier's output, 60 degrees in the cascode loop
 
 * PMOS cascode mirror
 * Keep the mirror devices small, because 240 um2 ones put the mirror pole near 30 kHz and
