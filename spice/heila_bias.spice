@@ -112,7 +112,7 @@ xlevel_drain3 level_drain2 replica_gate vss vss sg13_lv_nmos w=5.6u l=10u ng=1 $
 xreplica1 vgp1 vgp1 replica_source nf sg13_lv_pmos w=10u l=10u ng=1 $ quarter of gm1's device, gm/ID 27 at V_SW 0.2 V
 xreplica2 vgp2 vgp2 replica_source nf sg13_lv_pmos w=10u l=10u ng=1 $ quarter of gm2's device
 xreplica3 vgp3 vgp3 replica_source nf sg13_lv_pmos w=10u l=10u ng=1 $ quarter of gm3's device at 21.9 nA
-xreplicab vgpb vgpb replica_source nf sg13_lv_pmos w=2.5u l=2u ng=1 $ quarter of the buffer's device, gm/ID 26 at V_SW 0.2 V
+xreplicab vgpb vgpb replica_source nf sg13_lv_pmos w=20u l=10u ng=2 $ quarter of the buffer's device, 3.1 nA/um as the pair
 
 * Gate net decoupling
 * Use MIM, not MOS. A thin-oxide PMOS of 180 um2 with 1 V across it tunnels 7 nA at tt and

@@ -1,5 +1,5 @@
 * heila_buf block bench
-.param vsw0=0.2 hold_offset=10m
+.param vsw0=0.1 hold_offset=10m
 
 * supplies, one a copy so that each copy's current reads alone
 vdda vdda 0 {vdd}
@@ -79,6 +79,165 @@ repeat 6
 end
 alter vshift dc = $shiftv
 
+* offset shares at 0.6 V
+* Step each device's threshold and current factor alone and weight the follower's error by
+* the kit's mismatch sigma for that device's area (sg13g2_moslv_mismatch.lib: 3.9 and
+* 2.2 mV um for the threshold, 0.5 and 0.33 % um for the current factor, NMOS and PMOS).
+* Every device of a stack has its own draw, so each is stepped alone.
+op
+let errbase = v(outb) - v(inp)
+set errbase = "$&errbase"
+let ratio_pair = @n.xb.xmp1.nsg13_lv_pmos[gm] / @n.xb.xmp1.nsg13_lv_pmos[gmb]
+set ratio_pair = "$&ratio_pair"
+set step = 1e-3
+set factor = 1.001
+set avt_nmos = 3.9e-3
+set avt_pmos = 2.2e-3
+set au_nmos = 5e-3
+set au_pmos = 3.3e-3
+set total = 0
+
+* check the step against gm/gm_b of the out-side device
+alter @n.xb.xmp1.nsg13_lv_pmos[delvto] = $step
+op
+let check = abs(v(outb) - v(inp) - $errbase) / $step / $ratio_pair
+alter @n.xb.xmp1.nsg13_lv_pmos[delvto] = 0
+echo "offset_step_check = $&check"
+
+* input pair
+set sumsq = 0
+foreach dev xmp1 xmp2
+  let area = @n.xb.{$dev}.nsg13_lv_pmos[w] * @n.xb.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_pmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_pair_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* folding sinks
+set sumsq = 0
+foreach dev xmna1 xmna2 xmna3 xmna4 xmna5 xmna6 xmna7 xmna8 xmna9 xmna10 xmna11 xmna12 xmnb1 xmnb2 xmnb3 xmnb4 xmnb5 xmnb6 xmnb7 xmnb8 xmnb9 xmnb10 xmnb11 xmnb12
+  let area = @n.xb.{$dev}.nsg13_lv_nmos[w] * @n.xb.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_nmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_sinks_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* mirror load
+set sumsq = 0
+foreach dev xmp3a xmp3b xmp4a xmp4b
+  let area = @n.xb.{$dev}.nsg13_lv_pmos[w] * @n.xb.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_pmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_mirror_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* folding cascodes
+set sumsq = 0
+foreach dev xmn3 xmn4
+  let area = @n.xb.{$dev}.nsg13_lv_nmos[w] * @n.xb.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_nmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_cascodes_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* PMOS copies and output device
+set sumsq = 0
+foreach dev xmpb xmps xmpn xmpm xmptd xmpt xmp6
+  let area = @n.xb.{$dev}.nsg13_lv_pmos[w] * @n.xb.{$dev}.nsg13_lv_pmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_pmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_pmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_pmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_bias_pmos_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+
+* NMOS references and output sink
+set sumsq = 0
+foreach dev xmnd1 xmnd2 xmnd3 xmnd4 xmnd5 xmnd6 xmnd7 xmnd8 xmnd9 xmnd10 xmnd11 xmnd12 xmnt1 xmnt2 xmnt3 xmnt4 xmnt5 xmnt6 xmnt7 xmnt8 xmnt9 xmnt10 xmnt11 xmnt12 xmnc1 xmnc2 xmnc3 xmnc4 xmnm xmn6
+  let area = @n.xb.{$dev}.nsg13_lv_nmos[w] * @n.xb.{$dev}.nsg13_lv_nmos[l] * 1e12
+  set area_um2 = "$&area"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = $step
+  op
+  let share_vt = (v(outb) - v(inp) - $errbase) / $step * $avt_nmos / sqrt($area_um2)
+  set share_vt_v = "$&share_vt"
+  alter @n.xb.{$dev}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = $factor
+  op
+  let share_u = (v(outb) - v(inp) - $errbase) / $step * $au_nmos / sqrt($area_um2)
+  alter @n.xb.{$dev}.nsg13_lv_nmos[factuo] = 1
+  let sumsq = $sumsq + ($share_vt_v)^2 + share_u^2
+  set sumsq = "$&sumsq"
+end
+let share_mv = 1e3 * sqrt($sumsq)
+echo "offset_bias_nmos_mv = $&share_mv"
+let total = $total + $sumsq
+set total = "$&total"
+let total_mv = 1e3 * sqrt($total)
+echo "offset_sigma_mv = $&total_mv"
+
 * output range of the follower, gates tracking the wells
 dc vin 0.02 $vtop 5m
 let err = 1e3*(v(outb) - v(inp))
@@ -122,7 +281,7 @@ foreach vinv 0.3 0.6 $vhigh
   let gm_b_us = 1e6 * @n.xb.xmp2.nsg13_lv_pmos[gmb]
   let gmb_gm = @n.xb.xmp2.nsg13_lv_pmos[gmb] / @n.xb.xmp2.nsg13_lv_pmos[gm]
   let tail_na = 1e9 * abs(@n.xb.xmpt.nsg13_lv_pmos[ids])
-  let sink_na = 1e9 * abs(@n.xb.xmn2.nsg13_lv_nmos[ids])
+  let sink_na = 1e9 * abs(@n.xb.xmnb1.nsg13_lv_nmos[ids])
   let stage2_na = 1e9 * abs(@n.xb.xmp6.nsg13_lv_pmos[ids])
   let supply_ua = 1e6 * abs(i(vddb))
   let follower_err_mv = 1e3 * (v(outb) - v(inp))
