@@ -99,8 +99,10 @@ xmp6 out stage1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1.3 uA at the mirror's V_S
 xmn6 out outgate vss vss sg13_lv_nmos w=4u l=10u ng=1 $ 8 x xmnm, gds/ID 0.27 against 0.55 in weak inversion (table tt)
 
 * Miller compensation
-xcc zero out cap_cmim w=31.6u l=31.6u $ 1.5 pF
-xrz stage1 zero vss rppd w=0.5u l=150u $ 80 kOhm
+* Take 2 pF and a zero near 1 MHz, because the mirror's pole near 180 kHz (0.65 pF of gate
+* at 85 nA) left only 58 degrees at ff_hot with 1.5 pF and 80 kOhm.
+xcc zero out cap_cmim w=36.5u l=36.5u $ 2.0 pF, unity gain 100 to 145 kHz
+xrz stage1 zero vss rppd w=0.5u l=250u $ 133 kOhm, 2.3 / gm of xmp6 at tt
 
 * wire load estimate
 cw_cs cs vss 10f

@@ -1,9 +1,9 @@
 HEILA output buffer loop gain into the ADC
 * The follower loop is opened at the inverting well for ac only: 1 GH closes it at dc, and
 * the test signal enters through 1 F, so the loop keeps the filter's operating point.
-.param fc=8 vin=0.6
+.param fc=8 vin=0.6 vin_low=0 vin_high=0
 vvdd vdd 0 {vdd}
-vnf nf 0 {vin}
+vnf nf 0 {vin_high ? vdd-0.3 : (vin_low ? 0.3 : vin)}
 vfc0 fc0 0 0
 vfc1 fc1 0 0
 vfc2 fc2 0 0
@@ -28,6 +28,21 @@ vdrive drive 0 dc 0 ac 1
 op
 let ibuf_ua = -i(vvdd)*1e6
 echo "idd_ua = $&ibuf_ua"
+
+* bias state and the pair's operating point
+* An operating point with rdy low has the gate net held down and is not the buffer in use,
+* so it prints no margin and the row reads unmeasured.
+let rdy_v = v(rdy) / v(vdd)
+let vsw_mv = 1e3 * (v(xbuf.cs) - v(nf))
+let follow_mv = 1e3 * (v(out) - v(nf))
+echo "rdy_ratio = $&rdy_v"
+echo "vsw_mv = $&vsw_mv"
+echo "follow_mv = $&follow_mv"
+if rdy_v < 0.5
+  echo "buffer: the bias is not ready at this operating point"
+  quit 1
+end
+
 ac dec 50 10 100meg
 let loop = -v(out)/v(inn)
 let mag = vdb(loop)
