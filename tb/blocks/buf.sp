@@ -243,11 +243,13 @@ dc vin 0.02 $vtop 5m
 let err = 1e3*(v(outb) - v(inp))
 meas dc err_mid find err at=0.6
 let dev = abs(err - err_mid)
-* A range reaching the end of the sweep reads as that end.
-let out_low = 0.02
-let out_high = $vtop
-meas dc out_low when dev=1 fall=1
-meas dc out_high when dev=1 rise=last
+* Take the ends from products, not measures, because a range that reaches the end of the
+* sweep never crosses 1 mV there and reads as that end.
+let sweep = v(inp)
+let off_low = (dev gt 1) * (sweep lt 0.6)
+let off_high = (dev gt 1) * (sweep gt 0.6)
+let out_low = vecmax(sweep * off_low + 0.02 * (1 - off_low))
+let out_high = vecmin(sweep * off_high + $vtop * (1 - off_high))
 echo "out_low = $&out_low"
 echo "out_high = $&out_high"
 
