@@ -8,7 +8,7 @@ vramp ramp 0 {tramp}
 .tran 0.5u {tramp+1.5m} 0 1u uic
 
 .control
-save v(out) v(ramp) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.rdy)
+save v(out) v(ramp) v(xdut.xbias.replica_source) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.rdy)
 run
 meas tran rdy_at when v(xdut.rdy)=0.6 rise=1
 let rdy_us = (rdy_at - v(ramp)[0])*1e6
@@ -23,8 +23,29 @@ let j5 = v(xdut.xgm3.source) - v(xdut.nf)
 let j6 = v(xdut.xgm3.source) - v(xdut.n1)
 let j7 = v(xdut.xbuf.cs) - v(xdut.nf)
 let j8 = v(xdut.xbuf.cs) - v(out)
+let j9 = v(xdut.xbias.replica_source) - v(xdut.nf)
 set wr_singlescale
-wrdata startup.dat v(out) j1 j2 j3 j4 j5 j6 j7 j8
+wrdata startup.dat v(out) j1 j2 j3 j4 j5 j6 j7 j8 j9
+
+* largest forward bias of each junction
+let vsw_gm1_inw_mv = 1e3 * vecmax(j1)
+let vsw_gm1_nf_mv = 1e3 * vecmax(j2)
+let vsw_gm2_n1_mv = 1e3 * vecmax(j3)
+let vsw_gm2_nf_mv = 1e3 * vecmax(j4)
+let vsw_gm3_nf_mv = 1e3 * vecmax(j5)
+let vsw_gm3_n1_mv = 1e3 * vecmax(j6)
+let vsw_buf_nf_mv = 1e3 * vecmax(j7)
+let vsw_buf_out_mv = 1e3 * vecmax(j8)
+let vsw_replicas_mv = 1e3 * vecmax(j9)
+echo "vsw_gm1_inw_mv = $&vsw_gm1_inw_mv"
+echo "vsw_gm1_nf_mv = $&vsw_gm1_nf_mv"
+echo "vsw_gm2_n1_mv = $&vsw_gm2_n1_mv"
+echo "vsw_gm2_nf_mv = $&vsw_gm2_nf_mv"
+echo "vsw_gm3_nf_mv = $&vsw_gm3_nf_mv"
+echo "vsw_gm3_n1_mv = $&vsw_gm3_n1_mv"
+echo "vsw_buf_nf_mv = $&vsw_buf_nf_mv"
+echo "vsw_buf_out_mv = $&vsw_buf_out_mv"
+echo "vsw_replicas_mv = $&vsw_replicas_mv"
 wrdata startup_ramp.dat v(ramp)
 .endc
 .end
