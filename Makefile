@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac dcgain noise power buffer startup tran trimstep
 
-.PHONY: all typical gmid netlists test check signoff clean
+.PHONY: all typical gmid netlists test check signoff adc clean
 
 all: typical
 
@@ -32,6 +32,13 @@ signoff:
 	done
 
 check: gmid test signoff
+
+# ADC sampling transient at three corners
+adc:
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "signoff sim adc --corner $$corner"; \
+	  signoff sim signoff/heila.toml adc --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -85,6 +85,27 @@ Offset over mismatch is not yet within the specification, see `signoff/pending`.
 
 ![AC response](img/ac_response.png)
 
+## Driving the ADC
+
+out is a follower outside the filter's DC loop, so the ADC's sampling kicks reach the
+buffer and its out-side well but not the integrators. The figures below assume the ADC
+conditions in the first table and come from the `adc` bench on the schematic (`make adc`),
+which switches a kit MIM capacitor onto out through kit transmission gates and compares
+out - in at the end of each track phase with the same bench whose capacitor stays on out.
+
+| ADC condition | value |
+|---|---|
+| sampling capacitor | 2 pF, behind 500 Ohm with its switch |
+| reset before each track phase | to vdd/2, 1 us |
+| sample rate | 20 kS/s, track phase about 49 us |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest source-well bias of the buffer pair, in at 0.3 V | 257 mV | 355 mV | 155 mV |
+| the same, in at vdd - 0.3 V | 309 mV | 359 mV | 213 mV |
+| largest step of out at the capacitor's arrival | 170 mV | 133 mV | 197 mV |
+| change of out - in at the samples, against no ADC | 3.5 uV | 3.3 uV | 1.8 uV |
+
 ## Area
 
 No layout exists yet. Summed from the schematic, the MIM capacitors take 23,900 um2
