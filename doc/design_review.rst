@@ -74,7 +74,9 @@ First review
      - Closing the DC loop from out lets the ADC's sampling kicks pull the average.
      - breaks the offset in use
      - The loop closes from nf and the buffer follows outside it.
-     - By construction in ``heila_filter``. The switched-capacitor transient is not built yet.
+     - By construction in ``heila_filter``, and the ``adc`` bench (``make adc``), which
+       prints out - in at the samples against the same bench without the ADC, with the
+       row adc_junction.
    * - R9
      - In moderate inversion the bias current goes as R^-1.3 to R^-1.6, so steps and drift
        grow.
