@@ -99,10 +99,15 @@ xmp6 out stage1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1.3 uA at the mirror's V_S
 xmn6 out outgate vss vss sg13_lv_nmos w=4u l=10u ng=1 $ 8 x xmnm, gds/ID 0.27 against 0.55 in weak inversion (table tt)
 
 * Miller compensation
-* Take 2 pF and a zero near 1 MHz, because the mirror's pole near 180 kHz (0.65 pF of gate
-* at 85 nA) left only 58 degrees at ff_hot with 1.5 pF and 80 kOhm.
+* Take 2 pF and a zero near 600 kHz, because the mirror's pole near 180 kHz (0.65 pF of
+* gate at 85 nA) and the reservoir on out left only 58 to 63 degrees at ff_hot with less.
 xcc zero out cap_cmim w=36.5u l=36.5u $ 2.0 pF, unity gain 100 to 145 kHz
-xrz stage1 zero vss rppd w=0.5u l=250u $ 133 kOhm, 2.3 / gm of xmp6 at tt
+xrz stage1 zero vss rppd w=0.5u l=350u $ 187 kOhm, 3.3 / gm of xmp6 at tt
+
+* reservoir on out
+* Share the ADC's kick with 2 pF more on out. A 2 pF sampling capacitor arriving 0.36 V
+* away moved out by 206 mV and took the out-side junction to 412 mV at ss, -40 C, 1.32 V.
+xcres out vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, a third off the kick beside the well's 1.6 pF
 
 * wire load estimate
 cw_cs cs vss 10f

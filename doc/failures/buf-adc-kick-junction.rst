@@ -8,10 +8,14 @@ buffer can answer, so the dip is set by charge sharing with out's own capacitanc
 was only about 0.4 pF. The pair's common source stayed up while its out-side well fell,
 and that junction reached 418 mV against the 400 mV limit.
 
-The buffer's input devices now have 800 um2 each for offset, and out carries about 1.6 pF,
-most of it the out-side well and its channel, so the same kick moves out by 165 mV at tt.
-No further change was needed. The `adc` bench, which switches the capacitor with kit
-transmission gates at 20 kS/s, gives at most 309 mV at tt, 359 mV at ss_cold and 213 mV at
-ff_hot over `in` at 0.3 V and vdd - 0.3 V, and the `adc_junction` row holds it. The margin
-at ss_cold is the smallest because the gate bias there puts the resting source-well bias
-at 0.27 to 0.32 V instead of 0.1 V.
+The input devices then grew to 800 um2 each for offset, and out carried about 1.6 pF,
+most of it the out-side well and its channel. The `adc` bench, which switches the
+capacitor with kit transmission gates at 20 kS/s, then gave at most 309 mV at tt,
+359 mV at ss_cold and 213 mV at ff_hot. At the crossing of ss, -40 C and 1.32 V it still
+failed: with `in` at 1.02 V the capacitor arrives 0.36 V away, out moved 206 mV, and the
+junction reached 412 mV. The gate bias there also holds the resting source-well bias at
+0.27 V instead of 0.1 V.
+
+A 2 pF MIM reservoir now sits on out inside the buffer, which takes a third off every
+kick, and the Miller zero moved down to keep the phase margin. The same crossing gives
+362 mV with a 130 mV kick, and the `adc_junction` row holds the corners.

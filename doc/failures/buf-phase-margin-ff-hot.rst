@@ -8,7 +8,10 @@ devices in series on each side, so its node carries about 0.65 pF of gate at 85 
 its pole sits near 180 kHz, right at the unity-gain frequency. The 1.5 pF Miller
 capacitor and its 80 kOhm zero resistor were left from the smaller first stage.
 
-The Miller capacitor is now 2.0 pF and the zero resistor 133 kOhm, which moves the zero
-down to about 1 MHz. The `buffer` bench gives 68.3 degrees at ff_hot, 72.4 at tt and
-77.6 at ss_cold, with unity gain between 100 and 145 kHz. The mirror keeps its area,
-because its share of the offset would grow if it were shortened.
+The Miller capacitor is now 2.0 pF, which alone gave 64.1 degrees at ff_hot. The 2 pF
+reservoir that was then added on out against the ADC's kick took 5 degrees back, so the
+zero resistor is now 187 kOhm, which puts the zero near 600 kHz. The `buffer` bench gives
+67.1 degrees at ff_hot, 71.7 at tt and 77.7 at ss_cold, with unity gain between 100 and
+145 kHz, and the block bench gives at least 65.9 degrees at ff_hot with `in` at 0.3 V.
+The mirror keeps its area, because its share of the offset would grow if it were
+shortened.
