@@ -99,12 +99,12 @@ out - in at the end of each track phase with the same bench whose capacitor stay
 | reset before each track phase | to vdd/2, 1 us |
 | sample rate | 20 kS/s, track phase about 49 us |
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| largest source-well bias of the buffer pair, in at 0.3 V | 257 mV | 355 mV | 155 mV |
-| the same, in at vdd - 0.3 V | 309 mV | 359 mV | 213 mV |
-| largest step of out at the capacitor's arrival | 170 mV | 133 mV | 197 mV |
-| change of out - in at the samples, against no ADC | 3.5 uV | 3.3 uV | 1.8 uV |
+| figure | tt | ss_cold | ff_hot | ss, -40 C, 1.32 V |
+|---|---|---|---|---|
+| largest source-well bias of the buffer pair, in at 0.3 V | 239 mV | 341 mV | 134 mV | 355 mV |
+| the same, in at vdd - 0.3 V | 270 mV | 332 mV | 168 mV | 362 mV |
+| largest step of out at the capacitor's arrival | 107 mV | 85 mV | 125 mV | 132 mV |
+| change of out - in at the samples, against no ADC | 2.0 uV | 1.7 uV | 1.7 uV | 4.6 uV |
 
 ## Area
 
