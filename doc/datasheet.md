@@ -85,6 +85,27 @@ Offset over mismatch is not yet within the specification, see `signoff/pending`.
 
 ![AC response](img/ac_response.png)
 
+## Driving the ADC
+
+out is a follower outside the filter's DC loop, so the ADC's sampling kicks reach the
+buffer and its out-side well but not the integrators. The figures below assume the ADC
+conditions in the first table and come from the `adc` bench on the schematic (`make adc`),
+which switches a kit MIM capacitor onto out through kit transmission gates and compares
+out - in at the end of each track phase with the same bench whose capacitor stays on out.
+
+| ADC condition | value |
+|---|---|
+| sampling capacitor | 2 pF, behind 500 Ohm with its switch |
+| reset before each track phase | to vdd/2, 1 us |
+| sample rate | 20 kS/s, track phase about 49 us |
+
+| figure | tt | ss_cold | ff_hot | ss, -40 C, 1.32 V |
+|---|---|---|---|---|
+| largest source-well bias of the buffer pair, in at 0.3 V | 239 mV | 341 mV | 134 mV | 355 mV |
+| the same, in at vdd - 0.3 V | 270 mV | 332 mV | 168 mV | 362 mV |
+| largest step of out at the capacitor's arrival | 107 mV | 85 mV | 125 mV | 132 mV |
+| change of out - in at the samples, against no ADC | 2.0 uV | 1.7 uV | 1.7 uV | 4.6 uV |
+
 ## Area
 
 No layout exists yet. Summed from the schematic, the MIM capacitors take 23,900 um2
