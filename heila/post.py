@@ -26,8 +26,8 @@ def record(folder, name, columns):
 def tran(folder):
     data = record(folder, "tran_out.dat", 2)
     time, out = data[:, 0], data[:, 1]
-    passband = measure.tone_amplitude(time, out, 1e3, 2)
-    stopband = measure.tone_amplitude(time, out, 100e3, 200)
+    passband = measure.tone_amplitude(time, out, 1e3, 1)
+    stopband = measure.tone_amplitude(time, out, 100e3, 100)
     print(f"pass_db = {20 * math.log10(passband / TONE_V):.4f}")
     print(f"stop_db = {20 * math.log10(TONE_V / stopband):.3f}")
 
