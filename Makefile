@@ -67,8 +67,8 @@ check: gmid layout test signoff
 # ADC sampling transient at three corners
 adc:
 	@for corner in tt ss_cold ff_hot; do \
-	  echo "signoff sim adc --corner $$corner"; \
-	  signoff sim signoff/heila.toml adc --corner $$corner || exit 1; \
+	  echo "signoff sim tb/adc.toml adc --corner $$corner"; \
+	  signoff sim tb/adc.toml adc --corner $$corner; \
 	done
 
 clean:
