@@ -103,7 +103,7 @@ Every figure is from the schematic with mismatch off, made on 2026-12-25 by
 
 The bias bench's power-up transient stops with "timestep too small" at the core's gate
 net (xbias.core_gate) in both slow crossings: at 536 us on the 1 ms ramp at
-ss_cold_high, and at 9.7 us at ss_passives_fast. The whole filter still starts at these
-conditions in the trimstep bench, whose power-up uses a 10 us ramp, so the stop is in the
-bias bench's own ramps. It is listed in ``signoff/pending`` as ``crossing_bias_startup``.
+ss_cold_high, and at 9.7 us at ss_passives_fast. The whole filter's power-up with its 10 us
+ramp completed at both in the trimstep bench. The cause of the stop was not found. It is
+listed in ``signoff/pending`` as ``crossing_bias_startup``.
 The ADC sampling transient at the ss_cold_high crossing is a row of ``tb/adc.toml``.
