@@ -165,35 +165,41 @@ with its best figure.
        less than 5 %.
      - blocks offset_trimmed
      - I_DAC from a temperature-flat voltage over a copy of the fc-trimmed rppd string.
+       Drawn up and run on its own, not in the macro yet
+       (``doc/failures/bias-references-integration.rst``).
      - ``offset`` bench, rows offset_trimmed and offset_tracking (20 samples, 0.6 mV).
    * - R12
      - V_SW0 from a V_SG moves 0.13 to 0.27 V: forward well currents move the offset
        1.19 mV hot, and with ``in`` at vdd - 0.3 V the tails starve cold (cutoff -41.5 %).
      - blocks offset_drift and cutoff_high
-     - A flat V_SW0 of 0.08 to 0.10 V from a V/R-type reference.
+     - A flat V_SW0 of 0.08 to 0.10 V from a V/R-type reference. Not in the macro yet, as
+       for R11.
      - Rows offset_drift, cutoff_low, cutoff_high and dc_gain at every corner.
    * - R13
      - ss_cold, 1 us ramp: 761 mV on the buffer pair, because its tail runs before its
        sinks.
      - blocks startup_junction
      - The buffer's tail comes from its sink leg. No MOS capacitor with a volt across it.
+       The gm cells still reach about 414 mV at ss_cold on the 1 ms ramp.
      - ``startup`` bench, rows startup_junction and startup_junction_high, both ramps.
    * - R14
      - A 1 us fall of ``in`` over the whole range: 634 mV at tt, 711 mV at ss_cold.
      - blocks step_junction
-     - Pull gm1's gate net down when the ``in`` well falls below nf.
+     - A comparator of the ``in`` well against nf pulls both of gm1's gates down
+       (``doc/failures/gm1-step-junction.rst``).
      - ``steps`` bench, row step_junction and the settling time after each step.
    * - R15
      - ff: the cutoff search ends on code 0, the 16 codes span only about +/- 24 %.
      - blocks cutoff_trim_found
-     - Four pins decoded to 16 taps of a geometric string (R23).
+     - Four pins decoded to 16 taps of a geometric string (R23). Not in the macro yet, as
+       for R11.
      - Rows cutoff_trim_found and cutoff_trim_step at every corner.
    * - R16
      - tt: 4.5 mV one sigma of raw offset, 84 % of it in the buffer's 20 um2 pair, its
        weak-inversion sinks and its mirror.
      - blocks offset_trim_range
      - Buffer input devices of 600 um2 or more with sinks at gm/ID 12 or less, gm cells
-       with 800 um2 input devices and four times larger sinks.
+       with 800 um2 input devices and four times larger sinks. Done.
      - ``offset`` bench, rows offset_trim_range and offset_trimmed, the offset shares of
        the ``gm`` and ``buf`` block benches.
    * - R17
@@ -202,18 +208,20 @@ with its best figure.
      - One ngspice session a die, codes changed inside it, row conditions reached by DC
        sweeps.
      - The offset run time and CI time in the README, unit tests of the back end's
-       parsing. An offset run still takes about 30 s (``doc/failures/tester-code-change.rst``).
+       parsing. An offset run still takes about 40 s (``doc/failures/tester-code-change.rst``).
    * - R18
      - tt, ``in`` at 0.9 V, 2 pF switched onto out at 20 kS/s after a reset to vdd/2:
        418 mV on the buffer's out-side junction.
      - breaks the junction limit in use
-     - Hold the out-side junction within 0.4 V during the kick.
-     - The ADC sampling transient (``make adc``) and its junction row.
+     - A 2 pF reservoir on out inside the buffer, with its Miller compensation moved to
+       keep 60 degrees.
+     - The ADC sampling transient (``make adc``, outside CI) and its rows in
+       ``tb/adc.toml``.
    * - R19
      - tt, mid codes: a -40 dB floor from 100 to 300 kHz, where the integrators alone
        give about -47 dB.
      - hides poor rejection of the converter's ripple
-     - Cut the feedthrough at its cause, gm1's shared gate net.
+     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone.
      - ``ac`` bench, project row stopband (at most -50 dB from 200 kHz to 10 MHz), and the
        plot with the specification's mask.
    * - R20
@@ -226,22 +234,24 @@ with its best figure.
      - V_SW0 of 0.12 to 0.15 V still gives about 0.9 mV of hot drift with the larger
        devices.
      - blocks offset_drift
-     - V_SW0 at 0.08 to 0.10 V.
+     - V_SW0 at 0.08 to 0.10 V. Not in the macro yet, as for R11.
      - Row offset_drift at every corner.
    * - R22
      - With a flat V_SW0, gm_b1 moves about 10 %, so a flat DAC current no longer tracks
        the raw offset.
      - blocks offset_trimmed
-     - Fit the DAC reference's two terms to the raw offset's temperature behaviour.
+     - Fit the DAC reference's two terms to the raw offset's temperature behaviour. Not in
+       the macro yet, as for R11.
      - Rows offset_tracking and offset_trimmed.
    * - R23
      - Four binary bits give a span of 1.68 at 4.5 % steps, short of the 1.85 needed.
      - blocks cutoff_trim_found
-     - 16 taps of a string whose segments grow about 4.2 % each.
+     - 16 taps of a string whose segments grow about 4.2 % each. Not in the macro yet, as
+       for R11.
      - Rows cutoff_trim_step and cutoff_trim_found.
    * - R24
      - Doubling gm1's devices doubles the gate-bulk capacitance on both sides, and 6 pF on
        vgp1 then gives about 50.6 dB at 1 MHz.
      - blocks attenuation_1mhz
-     - Separate gate nets for gm1's two devices with the same DC.
+     - Separate gate nets for gm1's two devices with the same DC. Done.
      - Rows attenuation_1mhz and stopband on the extracted core.
