@@ -5,8 +5,8 @@ The ngspice back end of the tester keeps one session for a die, but every change
 trim code still costs about 1 s, because the code is applied by ``alterparam`` and
 ``reset``, which expands the whole netlist again (0.8 s of subcircuit and parameter
 expansion for the kit's devices, 0.5 s of parsing). The operating point itself takes
-0.2 s. An offset run therefore takes about 30 to 35 s on one core: a 10 s power-up, 12
-to 14 trim readings and four readings at the row's conditions.
+0.2 s. An offset run therefore takes 36 to 43 s on one core with the resized cells: a 15
+to 19 s power-up, 12 to 14 trim readings and four readings at the row's conditions.
 
 Cheaper code changes were tried at tt with mismatch sample 3, and each failed:
 
@@ -31,3 +31,10 @@ from the sweep's last point. This replaced a second power-up transient (10 to 15
 
 A shorter power-up with reltol=1e-3 stopped with "timestep too small" at node ``in`` on
 mismatch sample 2, so the power-up keeps reltol=1e-4 and 300 us.
+
+With the drawn gm cell and DAC extracted, most operating points at a new code needed gmin
+stepping, and one failed through source stepping. Newton's limit is now 400 iterations
+and an operating point that true gmin stepping completes is accepted, since it is a
+converged solution that the logic and supply checks still judge. Even so an offset run
+on the extracted core took about 4 minutes, so the whole-filter benches run on the
+schematic, and the extracted core is judged by its own configuration.
