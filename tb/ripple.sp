@@ -1,21 +1,22 @@
 HEILA average under 1 MHz inductor ripple
 .include tb/common/macro.inc
-* 400 mVpp triangle at 1 MHz on 0.6 V from 250 us, after power-up, starting at its mean
+* 400 mVpp triangle at 1 MHz on 0.6 V from 600 us, once the output has settled from power-up
 vsrc low 0 dc 0.6
-vripple src low pwl(0 0 250u 0 250.25u 0.2 250.75u -0.2 251u 0) r=250u
+vripple src low pwl(0 0 600u 0 600.25u 0.2 600.75u -0.2 601u 0) r=600u
 vvdd vdd 0 pwl(0 0 10u {vdd})
 .options method=gear reltol=1e-4 abstol=1e-15 trtol=1
 
 .control
 save v(out) v(in) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.xbias.replica_source)
-tran 20n 350u 0 20n uic
-meas tran quiet avg v(out) from=200u to=250u
-meas tran loud avg v(out) from=300u to=350u
+* The ripple's corners are breakpoints, so 0.1 us steps follow the triangle
+tran 0.1u 800u 0 0.1u uic
+meas tran quiet avg v(out) from=500u to=600u
+meas tran loud avg v(out) from=700u to=800u
 let shift_mv = abs(loud - quiet)*1e3
 echo "shift_mv = $&shift_mv"
 
 * under the ripple
-let rippled = time ge 250u
+let rippled = time ge 600u
 * source-well forward bias of every bulk-driven device, the replicas included
 let vsw_gm1_in = vecmax((v(xdut.xgm1.source) - v(xdut.inw))*rippled)*1e3
 echo "vsw_gm1_in_mv = $&vsw_gm1_in"

@@ -5,7 +5,8 @@ vsrc src 0 dc {vin_high ? vdd-0.3 : 0.3}
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vramp ramp 0 {tramp}
 .options method=gear reltol=1e-5 abstol=1e-15 trtol=1
-.tran 0.5u {tramp+1.5m} 0 1u uic
+* Stop 0.6 ms after the ramp, which still shows a settling time beyond the 500 us row
+.tran 0.5u {tramp+0.6m} 0 1u uic
 
 .control
 save v(out) v(ramp) v(xdut.xbias.replica_source) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.rdy)
