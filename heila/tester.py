@@ -77,8 +77,9 @@ class NgspiceTester(trim.Tester):
 
     def power_up(self):
         """Ramp the supply at the present conditions and load the reading deck from its end."""
-        print(f"tester: power-up at {self.temp} C, {self.vdd} V, in {self.in_volts} V", flush=True)
-        deck = powerup_deck(self.header, self.netlist, self.in_volts, self.temp, self.vdd)
+        print(f"tester: power-up at {self.temp} C, {self.vdd} V, in {self.in_volts} V, "
+              f"os={self.codes[0]} fc={self.codes[1]}", flush=True)
+        deck = powerup_deck(self.header, self.netlist, self.in_volts, self.temp, self.vdd, self.codes)
         (self.folder / "powerup.sp").write_text(deck)
         self.source("powerup.sp")
         self.load(ready_state(self.folder / "powerup.ic"))
@@ -184,17 +185,28 @@ class NgspiceTester(trim.Tester):
         return self.operating_point()["offset_v"]
 
     def operating_point(self):
-        self.apply_codes()
-        # echo keeps six digits, so take the difference inside ngspice
-        values = self.session.values(
-            ["in_v", "out_v", "offset_v", "supply_a"],
-            ["op", "let offset_v = v(out) - v(in)", 'echo "in_v = $&v(in)"', 'echo "out_v = $&v(out)"',
-             'echo "offset_v = $&offset_v"', 'echo "supply_a = $&i(vvdd)"'])
+        try:
+            self.apply_codes()
+            values = self.read_point()
+        except sim.SimulationError as error:
+            # A new code far from the loaded state can defeat every operating-point method,
+            # so ramp the die up again at the present codes and conditions
+            print(f"tester: no operating point at os={self.codes[0]} fc={self.codes[1]} ({error}); "
+                  "powering up again", flush=True)
+            self.power_up()
+            values = self.read_point()
         self.check_logic()
         # A zero-current bias would still give an answer, so reject it
         if -values["supply_a"] < 1e-6:
             raise trim.TrimError(f"bias did not start: supply {-values['supply_a']:.3g} A")
         return values
+
+    def read_point(self):
+        # echo keeps six digits, so take the difference inside ngspice
+        return self.session.values(
+            ["in_v", "out_v", "offset_v", "supply_a"],
+            ["op", "let offset_v = v(out) - v(in)", 'echo "in_v = $&v(in)"', 'echo "out_v = $&v(out)"',
+             'echo "offset_v = $&offset_v"', 'echo "supply_a = $&i(vvdd)"'])
 
     def gain_db(self, frequency):
         return self.response([frequency])[0]
@@ -227,10 +239,12 @@ class NgspiceTester(trim.Tester):
         return data[:, 0], data[:, 1]
 
 
-def powerup_deck(header, netlist, in_volts, temp=None, vdd=None):
-    """The power-up transient on a die, at the header's conditions unless given."""
+def powerup_deck(header, netlist, in_volts, temp=None, vdd=None, codes=None):
+    """The power-up transient on a die, at the header's conditions and mid codes unless given."""
     title, _, body = (sim.ROOT / "tb" / "common" / "powerup.sp").read_text().partition("\n")
     overrides = f".param vin={in_volts}\n"
+    if codes is not None:
+        overrides += f".param os={codes[0]} fc={codes[1]}\n"
     if temp is not None:
         overrides += f".temp {temp}\n"
     if vdd is not None:
