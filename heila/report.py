@@ -92,6 +92,8 @@ def plot_response(corners, out, root=None):
     whole.set_ylabel("gain relative to 10 Hz (dB)")
     whole.set_ylim(-120, 5)
     band.set_xlim(2e3, 30e3)
+    band.set_xticks([3e3, 5e3, 1e4, 2e4], ["3k", "5k", "10k", "20k"])
+    band.minorticks_off()
     band.set_ylim(-10, 1)
     band.legend(fontsize=8)
     figure.suptitle("HEILA trimmed response, schematic, each corner at its own supply and temperature",
