@@ -18,7 +18,7 @@ signoff run signoff/heila_core.toml                    # DRC, LVS, extraction, t
 | cell | area (signoff, CELL.area_um2) | extracted wiring (CELL.wiring_fF) | pictures |
 |---|---|---|---|
 | heila_dac | 12,819 um2 | 2,022 fF | `doc/plots/layout_heila_dac.png` |
-| heila_gm | 57,004 um2 | 4,137 fF | `doc/plots/layout_heila_gm.png` |
+| heila_gm | 57,500 um2 | 4,166 fF | `doc/plots/layout_heila_gm.png` |
 
 The figures are from `signoff run signoff/heila_core.toml`.
 
