@@ -15,8 +15,19 @@ vgp1 down, so the common source follows the well while the pair keeps its tail. 
 operation the well sits 60 to 150 mV above vgp1, the in side carries a few nA, and the
 pull-down is off.
 
-With it, the steps bench (schematic, mismatch off) gives 350 mV at tt, 271 mV at ff_hot
-and 418 mV at ss_cold. The settling of out to 1 % takes 158 us after the fall and 135 us
-after the rise at tt, and ripple_shift stays at 0.09 mV (tt) and 0.21 mV (ff_hot). At
-ss_cold the junction still misses, because the common source stands 0.31 V above the
-wells in steady state there (V_SW0 from a V_SG, R12) before the step begins.
+The pull-down went through three versions, each on the steps bench (schematic, mismatch
+off):
+
+1. Pair comparing ``inw`` with the shared vgp1, pulling vgp1: 350 mV at tt, 418 mV at
+   ss_cold, 271 mV at ff_hot, before gm1's gates were split.
+2. After the split into vgp1p and vgp1n behind 490 kOhm, comparing with vgp1p and pulling
+   both gates: the 10/0.5 um pull devices leaked about 30 nA each at ff_hot, which dropped
+   the gates 70 mV and moved the untrimmed cutoff from 12.8 to 7.1 kHz.
+3. Comparing ``inw`` with nf through a 1:32 pair (trip about 0.12 V below nf) and pulling
+   with 1/2 um devices: 361 mV at tt, 439 mV at ss_cold and 271 mV at ff_hot in the CI run,
+   with the cutoff back at 12.7 kHz at ff_hot and ripple_shift at 0.17 mV or less.
+
+At ss_cold the junction still misses, because the common source stands about 0.31 V above
+the wells in steady state there (V_SW0 from a V_SG, R12) before the step begins. The flat
+V_SW0 of the bias revision gave 227 mV at ss_cold on a trial merge, but that revision is not
+in the macro (``bias-references-integration.rst``).
