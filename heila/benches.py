@@ -29,7 +29,10 @@ def conditions():
 
 
 def production_trim(tester):
-    """The tester's sequence at 27 C and 1.2 V; codes reached are kept on failure."""
+    """The tester's sequence at 27 C and 1.2 V, giving the codes and the offset left at them.
+
+    Codes reached are kept on failure, without an offset.
+    """
     try:
         result = trim.trim(tester)
     except trim.TrimError as error:
@@ -37,12 +40,12 @@ def production_trim(tester):
             raise
         print(f"trim failed: {error}")
         print("trim_failed = 1")
-        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID
+        return error.os_code, error.fc_code if error.fc_code is not None else trim.FC_MID, None
     print(f"trim: os={result.os_code} fc={result.fc_code} after {result.readings} readings")
     print(f"residue_mv = {result.offset_v * 1e3:.4f}")
     print(f"step_mv = {result.step_v * 1e3:.4f}")
     print("trim_failed = 0")
-    return result.os_code, result.fc_code
+    return result.os_code, result.fc_code, result.offset_v
 
 
 def die_tester(folder):
@@ -68,11 +71,12 @@ def offset_bench(folder):
     vdd, temp, _ = conditions()
     tester = die_tester(folder)
     try:
-        os_code, fc_code = production_trim(tester)
+        os_code, fc_code, at_trim = production_trim(tester)
         print(f"os_code = {os_code}")
         print(f"fc_code = {fc_code}")
         tester.set_codes(os_code, fc_code)
-        at_trim = tester.offset()
+        if at_trim is None:
+            at_trim = tester.offset()
 
         # row conditions
         tester.move_to(temp=temp, vdd=vdd)
@@ -98,7 +102,7 @@ def cutoff_bench(folder):
     vdd, temp, level = conditions()
     tester = die_tester(folder)
     try:
-        os_code, fc_code = production_trim(tester)
+        os_code, fc_code, _ = production_trim(tester)
         if level == 0.6:
             print(f"fc_shift_mv = {correction_shift(tester, os_code) * 1e3:.4f}")
         tester.set_codes(os_code, fc_code)

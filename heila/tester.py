@@ -69,6 +69,7 @@ class NgspiceTester(trim.Tester):
         self.loaded = None
         self.circuit = None
         self.decks = 0
+        self.last = None
         self.session = Session(self.folder)
         self.power_up()
 
@@ -143,7 +144,6 @@ class NgspiceTester(trim.Tester):
     def move_to(self, temp=None, vdd=None, in_volts=None):
         """New supply, temperature or input, reached by DC sweeps from the present solution."""
         self.apply_codes()
-        self.session.send(["op"])
         target = {"vdd": self.vdd if vdd is None else vdd,
                   "temp": self.temp if temp is None else temp,
                   "in": self.in_volts if in_volts is None else in_volts}
@@ -185,6 +185,10 @@ class NgspiceTester(trim.Tester):
         return self.operating_point()["offset_v"]
 
     def operating_point(self):
+        # The same codes on the same circuit give the same answer, so read it once
+        here = (self.codes, self.temp, self.vdd, self.in_volts, self.decks)
+        if self.last and self.last[0] == here:
+            return self.last[1]
         try:
             self.apply_codes()
             values = self.read_point()
@@ -199,6 +203,7 @@ class NgspiceTester(trim.Tester):
         # A zero-current bias would still give an answer, so reject it
         if -values["supply_a"] < 1e-6:
             raise trim.TrimError(f"bias did not start: supply {-values['supply_a']:.3g} A")
+        self.last = ((self.codes, self.temp, self.vdd, self.in_volts, self.decks), values)
         return values
 
     def read_point(self):
@@ -216,10 +221,20 @@ class NgspiceTester(trim.Tester):
         self.operating_point()
         points = [trim.REFERENCE_HZ] + list(frequencies)
         commands = []
-        for k, frequency in enumerate(points):
-            commands += [f"ac lin 1 {frequency} {frequency}", f"let gain{k} = db(v(out))",
-                         f'echo "gain{k} = $&gain{k}"']
-        values = self.session.values([f"gain{k}" for k in range(len(points))], commands)
+        if len(points) == 2:
+            # One operating point serves both tones. ngspice's lin sweep of two points gives
+            # one, so take the ends of three.
+            commands += [f"ac lin 3 {points[0]} {points[1]}", "let gains = db(v(out))",
+                         "let gain0 = gains[0]", "let gain1 = gains[2]", "let tone = real(frequency[2])",
+                         'echo "gain0 = $&gain0"', 'echo "gain1 = $&gain1"', 'echo "tone = $&tone"']
+        else:
+            for k, frequency in enumerate(points):
+                commands += [f"ac lin 1 {frequency} {frequency}", f"let gain{k} = db(v(out))",
+                             f'echo "gain{k} = $&gain{k}"']
+        names = [f"gain{k}" for k in range(len(points))] + (["tone"] if len(points) == 2 else [])
+        values = self.session.values(names, commands)
+        if len(points) == 2 and not math.isclose(values["tone"], points[1], rel_tol=1e-6):
+            raise trim.TrimError(f"tone reading at {values['tone']} Hz, not {points[1]} Hz")
         gains = []
         for k, point in enumerate(points):
             if not math.isfinite(values[f"gain{k}"]):

@@ -79,19 +79,53 @@ class _Counted:
         return self.cache[key]
 
 
-def successive_approximation(bits, below):
-    """Largest code for which below(code) holds, assuming it holds up to a point."""
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if below(trial):
-            code = trial
-    return code
+def secant_crossing(value, top, start, what):
+    """Largest code whose value is below zero, for a value that rises with the code.
+
+    A line through two readings lands within a code or two of the crossing on a near-linear
+    trim, and the neighbour on the crossing's side closes the bracket. The two adjacent
+    readings then give the local slope for the next line. One bisection follows any pair
+    that did not halve the bracket.
+    """
+    below, above = -1, top + 1
+    readings = []
+
+    def read(code):
+        nonlocal below, above
+        reading = value(code)
+        readings.append((code, reading))
+        if reading < 0:
+            below = max(below, code)
+        else:
+            above = min(above, code)
+        return reading
+
+    here = read(start)
+    second = start // 2 if here >= 0 else start + (top + 1 - start) // 2
+    if (read(second) - here) / (second - start) <= 0:
+        raise TrimError(f"{what} does not rise with the code between {start} and {second}")
+
+    # narrow the bracket to adjacent codes
+    secant = True
+    while above - below > 1:
+        width = above - below
+        (first, here), (second, there) = readings[-2:]
+        if not (secant and there != here):
+            read((below + above) // 2)
+            secant = True
+            continue
+        guess = round(second - there * (second - first) / (there - here))
+        guess = min(max(guess, below + 1), above - 1)
+        neighbour = guess + 1 if read(guess) < 0 else guess - 1
+        if below < neighbour < above:
+            read(neighbour)
+        secant = above - below <= width / 2
+    return max(below, 0)
 
 
 def search_offset(counted, fc_code):
-    """Binary search on the sign of out - in, then the better of the two codes."""
-    low = successive_approximation(OS_BITS, lambda c: counted.offset(c, fc_code) < 0)
+    """Crossing of out - in through zero, then the better of the two codes beside it."""
+    low = secant_crossing(lambda c: counted.offset(c, fc_code), OS_MAX, OS_MID, "offset")
     if low == 0 and counted.offset(0, fc_code) >= 0:
         candidates = [0]
     else:
@@ -111,8 +145,9 @@ def search_offset(counted, fc_code):
 
 
 def search_cutoff(counted, os_code):
-    """Binary search for the code whose tone gain is nearest -3.01 dB."""
-    low = successive_approximation(FC_BITS, lambda c: counted.gain(os_code, c) < TARGET_DB)
+    """The code whose tone gain is nearest -3.01 dB."""
+    low = secant_crossing(lambda c: counted.gain(os_code, c) - TARGET_DB, FC_MAX, FC_MID,
+                          "tone gain")
     candidates = [low, min(low + 1, FC_MAX)]
     best = min(candidates, key=lambda c: abs(counted.gain(os_code, c) - TARGET_DB))
     if best in (0, FC_MAX):

@@ -86,6 +86,52 @@ def test_cutoff_out_of_range_fails():
         trim.trim(Die(cutoff_hz=5e3))
 
 
-def test_successive_approximation_finds_threshold():
-    for threshold in (0, 1, 17, 32, 63):
-        assert trim.successive_approximation(6, lambda c: c <= threshold) == threshold
+class Counter:
+    """A rising value with its crossing at a given place, counting its readings."""
+
+    def __init__(self, crossing, shape=lambda x: x):
+        self.crossing, self.shape, self.readings = crossing, shape, []
+
+    def __call__(self, code):
+        self.readings.append(code)
+        return self.shape(code - self.crossing)
+
+
+CROSSINGS = [0.5, 1.5, 17.2, 31.7, 32.4, 46.9, 62.5]
+
+
+@pytest.mark.parametrize("crossing", CROSSINGS)
+@pytest.mark.parametrize("shape, most", [(lambda x: x, 4), (lambda x: x + 0.0001 * x ** 3, 5)])
+def test_secant_crossing_near_linear(crossing, shape, most):
+    value = Counter(crossing, shape)
+    assert trim.secant_crossing(value, 63, 32, "value") == math.floor(crossing)
+    print(f"crossing {crossing}: {len(set(value.readings))} readings")
+    assert len(set(value.readings)) <= most
+
+
+@pytest.mark.parametrize("crossing", CROSSINGS)
+@pytest.mark.parametrize("shape", [lambda x: x + 0.004 * x ** 3, lambda x: math.sinh(x / 20),
+                                   lambda x: x ** 3])
+def test_secant_crossing_bowed(crossing, shape):
+    # a zero slope at the crossing costs up to two readings a bit
+    value = Counter(crossing, shape)
+    assert trim.secant_crossing(value, 63, 32, "value") == math.floor(crossing)
+    print(f"crossing {crossing}: {len(set(value.readings))} readings")
+    assert len(set(value.readings)) <= 2 * 6
+
+
+def test_secant_crossing_outside_the_range():
+    assert trim.secant_crossing(Counter(-3.5), 63, 32, "value") == 0
+    assert trim.secant_crossing(Counter(70.5), 63, 32, "value") == 63
+
+
+def test_secant_crossing_falling_value_fails():
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.secant_crossing(lambda code: 20.5 - code, 63, 32, "value")
+
+
+def test_trim_takes_fewer_readings_than_a_binary_search():
+    # a binary search takes six offset and four cutoff readings before its neighbours
+    result = trim.trim(Die(raw_codes=-11.3, cutoff_hz=10e3 * 1.04 ** 2.3))
+    assert (result.os_code, result.fc_code) == (43, 6)
+    assert result.readings <= 9

@@ -5,7 +5,7 @@ The ngspice back end of the tester keeps one session for a die, but every change
 trim code still costs about 1 s, because the code is applied by ``alterparam`` and
 ``reset``, which expands the whole netlist again (0.8 s of subcircuit and parameter
 expansion for the kit's devices, 0.5 s of parsing). The operating point itself takes
-0.2 s. An offset run therefore takes 36 to 43 s on one core with the resized cells: a 15
+0.2 s. An offset run therefore took 36 to 43 s on one core with the resized cells: a 15
 to 19 s power-up, 12 to 14 trim readings and four readings at the row's conditions.
 
 Cheaper code changes were tried at tt with mismatch sample 3, and each failed:
@@ -31,6 +31,26 @@ from the sweep's last point. This replaced a second power-up transient (10 to 15
 
 A shorter power-up with reltol=1e-3 stopped with "timestep too small" at node ``in`` on
 mismatch sample 2, so the power-up keeps reltol=1e-4 and 300 us.
+
+Three more ways to cheaper readings were tried on the tt die of the offset bench and failed:
+
+- All 64 offset codes in one DC sweep of a control source, the code pins decoded from it by
+  B sources, so that each point starts from the code before it. Newton failed at the step
+  from code 43 to 44, where three pins flip at once, and the fallback of gmin and source
+  stepping ran for minutes.
+- A power-up that stops when rdy rises (105 us at tt) instead of at 300 us, which saves
+  about a third of its iterations. The operating point from that state failed through
+  source stepping.
+- A looser transient: trtol=3 or 7 in place of 1, and trtol=7 with the input source ramped
+  with the supply, stop with "timestep too small" at node ``in`` at the release of the gate
+  nets (14 us), where the hold node falls by 1.2 V in about 10 ns. A larger maximum step
+  (5 us) saves 5 % of the iterations only.
+
+What did shorten the run is fewer readings. The trim's searches start from a line through
+two readings instead of a binary search, an operating point already read at the same codes
+and conditions is not read again, and one AC run gives both the reference tone and the
+10 kHz tone. An offset run now changes codes 8 times where it changed them 13 times, with
+the same codes and figures at tt.
 
 With the drawn gm cell and DAC extracted, most operating points at a new code needed gmin
 stepping, and one failed through source stepping. Newton's limit is now 400 iterations
