@@ -7,7 +7,7 @@ import pytest
 
 from heila import report, sim, trim
 from heila.session import FAILURE, Session
-from heila.tester import logic_levels, read_state
+from heila.tester import NgspiceTester, logic_levels, read_state
 
 CASES = Path(__file__).parent / "cases"
 
@@ -159,3 +159,48 @@ def test_response_known_answer(tmp_path):
     (path / "response.dat").write_text("# f g\n10 0\n1e4 -3.01\n1e6 -60\n")
     data = report.nominal_response("ff_hot", tmp_path)
     assert data[1, 1] == pytest.approx(-3.01) and data[2, 0] == pytest.approx(1e6)
+
+
+# readings of a tester whose session answers are typed in
+
+def bare_tester(answer):
+    tester = object.__new__(NgspiceTester)
+    tester.session = Answers(answer)
+    tester.codes = tester.loaded = (trim.OS_MID, trim.FC_MID)
+    tester.temp, tester.vdd, tester.in_volts = 27.0, 1.2, 0.6
+    tester.decks, tester.last, tester.logic = 1, None, {}
+    return tester
+
+
+POINT = "in_v = 0.6\nout_v = 0.6005\noffset_v = 5.0e-04\nsupply_a = -8.0e-06\n"
+
+
+def test_two_tones_known_answer():
+    tester = bare_tester(POINT + "gain0 = -0.05\ngain1 = -3.06\ntone = 10000\n")
+    assert tester.gain_db(1e4) == pytest.approx(-3.01)
+
+
+@pytest.mark.parametrize("tones", [
+    "gain0 = -0.05\ngain1 = -3.06\ntone = 5050\n",
+    "gain0 = -0.05\ntone = 10000\n",
+    "gain0 = -0.05\ngain1 = -3.06\n",
+])
+def test_two_tones_wrong_or_missing_fails(tones):
+    with pytest.raises((trim.TrimError, sim.SimulationError)):
+        bare_tester(POINT + tones).gain_db(1e4)
+
+
+def test_same_point_is_read_once():
+    tester = bare_tester(POINT)
+    assert tester.offset() == pytest.approx(5e-4)
+    sent = tester.session.count
+    assert tester.offset() == pytest.approx(5e-4)
+    assert tester.session.count == sent
+    tester.decks += 1
+    tester.offset()
+    assert tester.session.count > sent
+
+
+def test_dead_bias_fails():
+    with pytest.raises(trim.TrimError, match="bias did not start"):
+        bare_tester(POINT.replace("-8.0e-06", "-2.0e-09")).offset()
