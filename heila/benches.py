@@ -122,11 +122,20 @@ def cutoff_bench(folder):
     print(f"shape_5k_db = {abs(shape - BUTTERWORTH_5K_DB):.4f}")
 
 
-def deck_bench(folder, deck):
-    """A plain deck whose operating point starts from a power-up of the same die."""
+def deck_bench(folder, deck, schematics=()):
+    """A plain deck whose operating point starts from a power-up of the same die.
+
+    Cells that signoff does not supply, such as the undrawn blocks beside a drawn core, come
+    from their schematics.
+    """
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist):
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    if schematics:
+        netlist = folder / "cells.spice"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}\n"
+                           + sim.include_cells(*schematics))
     state = power_up(header, netlist, folder / "powerup", 0.6)
     title, _, body = Path(deck).read_text().partition("\n")
     text = (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
@@ -145,6 +154,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES) + ["deck"])
     parser.add_argument("deck", nargs="?", help="with 'deck': the plain deck to run")
+    parser.add_argument("--schematic", nargs="+", default=[], metavar="CELL",
+                        help="with 'deck': cells to take from spice/ rather than from signoff")
     args = parser.parse_args(argv)
     name = Path(args.deck).stem if args.bench == "deck" and args.deck else args.bench
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / name
@@ -152,7 +163,7 @@ def main(argv=None):
         if args.bench == "deck":
             if not args.deck:
                 raise SystemExit("deck needs the path of a deck")
-            deck_bench(folder, args.deck)
+            deck_bench(folder, args.deck, args.schematic)
         else:
             BENCHES[args.bench](folder)
     except (trim.TrimError, sim.SimulationError, measure.MeasureError) as error:
