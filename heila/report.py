@@ -1,6 +1,7 @@
 """Figures of the filter at one corner, and its response plot"""
 
 import argparse
+import csv
 import re
 import subprocess
 import sys
@@ -103,13 +104,68 @@ def plot_response(corners, out, root=None):
     print(f"report: wrote {out}")
 
 
+def read_pending(path):
+    """Keys of signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing {path}")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
+def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_hot")):
+    """A row a line with each corner's value or range, from a sign-off's values.csv."""
+    values = Path(values)
+    if not values.is_file():
+        raise ReportError(f"missing {values}")
+    open_rows = read_pending(pending)
+    rows = {}
+    with values.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ReportError(f"{values}: unexpected columns {reader.fieldnames}")
+        for record in reader:
+            if None in record.values() or None in record:
+                raise ReportError(f"{values}: unreadable line {record}")
+            corner = record["where"].split()[0] if record["where"].strip() else ""
+            if corner not in corners:
+                raise ReportError(f"{values}: unknown corner in {record['where']!r}")
+            entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}, "missing": 0})
+            try:
+                entry["values"].setdefault(corner, []).append(float(record["value"]))
+            except ValueError:
+                if record["value"].strip():
+                    raise ReportError(f"{values}: unreadable value {record['value']!r}") from None
+                entry["missing"] += 1
+    if not rows:
+        raise ReportError(f"{values} holds no row")
+    lines = ["| row | " + " | ".join(corners) + " | unit | status |",
+             "|---|" + "---|" * len(corners) + "---|---|"]
+    for name, entry in rows.items():
+        cells = []
+        for corner in corners:
+            found = entry["values"].get(corner, [])
+            low, high = (min(found), max(found)) if found else (None, None)
+            cells.append("" if not found else f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}")
+        status = "open" if f"{config}:spec:{name}" in open_rows else "met"
+        if entry["missing"]:
+            status += f", no value in {entry['missing']} runs"
+        lines.append(f"| {name} | " + " | ".join(cells) + f" | {entry['unit']} | {status} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*")
     parser.add_argument("--plot", nargs="*", metavar="CORNER", help="plot the trimmed response at these corners")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/report")
+    parser.add_argument("--table", nargs=2, metavar=("VALUES", "CONFIG"),
+                        help="print a sign-off's values.csv as a row a line, corners across")
     args = parser.parse_args(argv)
+    if args.table:
+        print(corner_table(args.table[0], sim.ROOT / "signoff" / "pending", args.table[1]), end="")
+        return 0
     out = sim.ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     lines = ["| bench | conditions | figure | value |", "|---|---|---|---|"]

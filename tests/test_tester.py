@@ -204,3 +204,32 @@ def test_same_point_is_read_once():
 def test_dead_bias_fails():
     with pytest.raises(trim.TrimError, match="bias did not start"):
         bare_tester(POINT.replace("-8.0e-06", "-2.0e-09")).offset()
+
+
+# sign-off tables
+
+def test_corner_table_known_answer(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open\nheila:spec:offset_drift  attempt 1\n")
+    table = report.corner_table(CASES / "values_small.csv", pending)
+    lines = table.splitlines()
+    assert lines[0] == "| row | tt | ss_cold | ff_hot | unit | status |"
+    assert lines[2] == "| offset_drift | 0.0038 to 0.5361 |  | 0.61 | mV | open, no value in 1 runs |"
+    assert lines[3] == "| power | 10.01 |  |  | uW | met |"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\npower,tt,10\n",
+    "row,where,value,unit,netlist\npower,tt,ten,uW,schematic\n",
+    "row,where,value,unit,netlist\npower,hot,10,uW,schematic\n",
+    "row,where,value,unit,netlist\npower,tt,10,uW\n",
+])
+def test_corner_table_missing_or_garbled_fails(tmp_path, text):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    values = tmp_path / "values.csv"
+    if text:
+        values.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.corner_table(values, pending)
