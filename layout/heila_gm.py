@@ -90,11 +90,11 @@ def build(path, netlist):
     inputs = plan.found["inputp"]
     limit = (2 * inputs["ng"] + 2) * (inputs["l"] + 1.28) + 3 * Rows.GROUP_GAP
     sinks_a, sinks_b = plan.levels("sinka"), plan.levels("sinkb")
-    copies = [plan.levels(prefix) for prefix in ("diodn", "followsink", "biasp")]
+    copies = [plan.levels(prefix) for prefix in ("diodn", "tailcopy", "followsink", "biasp")]
     for level, (a, b) in enumerate(zip(sinks_a, sinks_b)):
         first = plan.take(copies[0][level])
         matched = interleave(plan, a, b, level % 2)
-        last = plan.take(copies[1][level]) + plan.take(copies[2][level])
+        last = plan.take(copies[1][level]) + plan.take(copies[2][level]) + plan.take(copies[3][level])
         parts = max(1, math.ceil(width(first + matched + last) / limit))
         size = math.ceil(len(matched) / parts / 2) * 2
         for part in range(parts):
@@ -128,13 +128,13 @@ def build(path, netlist):
         fingers += plan.take(f"auxsense{side}") + plan.take(f"auxref{side}") + plan.take(f"comp{side}")
     plan_rows.append(("cascode amplifiers", [("vdd", fingers)]))
 
-    # reference-finger devices: the tail around the reference, the sink bias and the amplifier tails
-    tail, reference = plan.take("tail"), plan.take("ref")
-    total = len(tail) + len(reference)
-    places = {int((i + 0.5) * total / len(reference)) for i in range(len(reference))}
+    # reference-finger devices: the tail around its diode, the reference, the sink bias and the amplifier tails
+    tail, diode = plan.take("tail"), plan.take("taildiode")
+    total = len(tail) + len(diode)
+    places = {int((i + 0.5) * total / len(diode)) for i in range(len(diode))}
     fingers = [plan.dummy("tail", "vdd")]
-    fingers += [reference.pop() if i in places else tail.pop() for i in range(total)]
-    fingers += plan.take("biasn") + plan.take("auxtaila") + plan.take("auxtailb")
+    fingers += [diode.pop() if i in places else tail.pop() for i in range(total)]
+    fingers += plan.take("ref") + plan.take("biasn") + plan.take("auxtaila") + plan.take("auxtailb")
     fingers += [plan.dummy("tail", "vdd")]
     plan_rows.append(("tail and reference", [("vdd", fingers)]))
 

@@ -4,9 +4,30 @@
 * side), so that gm1's gates can sit on separate nets and the inp well's gate-bulk charge
 * does not reach the inn well. gm2 and gm3 tie both to one net.
 
-* Reference and tail
+* Reference
 xref ib ib vdd vdd sg13_lv_pmos w=16u l=5u ng=4 $ gm/ID 28 at 6.25 nA/um, L 5u, table tt, four 25 nA fingers
-xtail source ib vdd vdd sg13_lv_pmos w=48u l=5u ng=12 $ 3 x ib in reference fingers, weak inversion holds 300 nA down to 0.1 V
+
+* Tail from the sink leg
+* Copy the sink bias into the tail, so that the tail is zero until the sinks conduct. A tail
+* fed from ib ran while vbn charged the sink stacks' gates, and the pair's surplus current
+* forward-biased the held wells by 0.6 V at power-up.
+* two sink fingers at 75 nA, same density as the sinks
+xtailcopy1 tailgate vbn tailcopy1 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy2 tailcopy1 vbn tailcopy2 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy3 tailcopy2 vbn tailcopy3 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy4 tailcopy3 vbn tailcopy4 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy5 tailcopy4 vbn tailcopy5 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy6 tailcopy5 vbn tailcopy6 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy7 tailcopy6 vbn tailcopy7 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy8 tailcopy7 vbn tailcopy8 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy9 tailcopy8 vbn tailcopy9 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy10 tailcopy9 vbn tailcopy10 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy11 tailcopy10 vbn tailcopy11 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy12 tailcopy11 vbn tailcopy12 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy13 tailcopy12 vbn tailcopy13 vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtailcopy14 tailcopy13 vbn vss vss sg13_lv_nmos w=5.6u l=10u ng=2
+xtaildiode tailgate tailgate vdd vdd sg13_lv_pmos w=12u l=5u ng=3 $ three reference fingers, takes the 75 nA copy
+xtail source tailgate vdd vdd sg13_lv_pmos w=48u l=5u ng=12 $ 4 x the copy, 300 nA, weak inversion holds it down to 0.1 V
 
 * Input pair
 xinputp trn vgpp source inp sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for offset, drawn as two wells of four fingers, four times the replica in heila_bias

@@ -18,7 +18,7 @@ signoff run signoff/heila_core.toml                    # DRC, LVS, extraction, t
 | cell | area (signoff, CELL.area_um2) | extracted wiring (CELL.wiring_fF) | pictures |
 |---|---|---|---|
 | heila_dac | 12,819 um2 | 2,022 fF | `doc/plots/layout_heila_dac.png` |
-| heila_gm | 57,500 um2 | 4,166 fF | `doc/plots/layout_heila_gm.png` |
+| heila_gm | 61,649 um2 | 4,865 fF | `doc/plots/layout_heila_gm.png` |
 
 The figures are from `signoff run signoff/heila_core.toml`.
 
@@ -51,11 +51,11 @@ is left unplaced. Each schematic device is drawn as single fingers, which LVS me
 
 | row (bottom to top) | contents |
 |---|---|
-| one row for each of the 14 sink levels, split over more rows where a level is wider than the input pair's row | five sinka and five sinkb fingers alternating, the order reversed on every other level, with that level of diodn, followsink and biasp beside them and a dummy at each end |
+| one row for each of the 14 sink levels, split over more rows where a level is wider than the input pair's row | five sinka and five sinkb fingers alternating, the order reversed on every other level, with that level of diodn, tailcopy, followsink and biasp beside them and a dummy at each end |
 | cascodes | cascodea and cascodeb alternating, the cascode amplifier loads, the fold follower |
 | mirror | mirrora and mirrorb alternating at each stack level, dummies, the PMOS cascodes and their bias stack |
 | cascode amplifiers | auxsense and auxref of both sides |
-| tail | tail fingers with the four reference fingers spread among them, biasn, the amplifier tails |
+| tail | tail fingers with the three fingers of their diode (taildiode) spread among them, the reference, biasn, the amplifier tails |
 | input pair | ABBA: inputp, inputn, inputn, inputp halves of four 10/10 um fingers (400 um2) in four n-wells, tied to inp or inn, with a substrate tie column between wells and a dummy at each end |
 
 The rows are drawn in pairs that share one wiring channel: the lower row has its gates
@@ -105,7 +105,7 @@ on the extracted netlists at tt, ss_cold and ff_hot.
 
 | row | extracted figure | limit |
 |---|---|---|
-| gm_dc_gain | 80.2 dB (ff_hot) to 87.5 dB | at least 64 dB |
+| gm_dc_gain | 74.9 dB (ff_hot) to 86.4 dB | at least 64 dB |
 | dac_step_error | 0.005 LSB (ss_cold) | at most 0.5 LSB |
 | fault dac_unit_miswired | caught by LVS | |
 
