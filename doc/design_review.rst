@@ -179,8 +179,9 @@ with its best figure.
      - ss_cold, 1 us ramp: 761 mV on the buffer pair, because its tail runs before its
        sinks.
      - blocks startup_junction
-     - The buffer's tail comes from its sink leg. No MOS capacitor with a volt across it.
-       The gm cells still reach about 414 mV at ss_cold on the 1 ms ramp.
+     - The tails of the buffer and of the gm cells come from their sink legs
+       (``doc/failures/gm-startup-junction-resize.rst``). The buffer has no MOS capacitor
+       with a volt across it.
      - ``startup`` bench, rows startup_junction and startup_junction_high, both ramps.
    * - R14
      - A 1 us fall of ``in`` over the whole range: 634 mV at tt, 711 mV at ss_cold.
@@ -221,7 +222,10 @@ with its best figure.
      - tt, mid codes: a -40 dB floor from 100 to 300 kHz, where the integrators alone
        give about -47 dB.
      - hides poor rejection of the converter's ripple
-     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone.
+     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone. At
+       ff_hot a floor of -42.8 dB remains, through the gm1 replica node and gm1's common
+       source into the nf-side gate (``doc/failures/gm1-stopband-common-source.rst``),
+       and is not cut yet.
      - ``ac`` bench, project row stopband (at most -50 dB from 200 kHz to 10 MHz), and the
        plot with the specification's mask.
    * - R20
