@@ -46,9 +46,14 @@ macro. Each was tried on the same deck at ff_hot:
 | 980 kOhm gate feeds | -44.3 dB | 5 kHz gain 0.41 dB lower at tt |
 | two 245 kOhm and 2 pF sections in each feed | -46.2 dB | |
 | prefilter capacitor 4, 5.5 and 7 pF | -45.6, -47.3, -48.8 dB | |
+| prefilter in two sections of 245 kOhm, 4 pF and 2.6 pF | -45.8 dB | |
 | gate capacitors returned to the common source | -40.3 dB | |
 | nf-side well fed from nf through 490 kOhm | -42.2 dB | |
 | input devices at L 5 um or 20 um, same area | -41.6, -39.9 dB | |
+
+The floor follows the in well dB for dB: with 7 pF on the prefilter the in well and the
+floor both fall by 7 dB at 200 kHz. The architecture's fallback, a larger prefilter
+capacitor, would therefore need more than 7 pF to meet the row with margin.
 
 Decoupling does not keep up because the gates must follow nf through the replica in the
 band. A gate net that is quiet from 200 kHz while it tracks nf up to about 20 kHz leaves a
