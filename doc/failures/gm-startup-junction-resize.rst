@@ -25,4 +25,5 @@ until the sinks conduct. The pair's current then stays at 0.8 of the sinks' curr
 every instant of power-up. On the schematic (``signoff sim signoff/heila.toml startup
 --samples 0``, 1 us ramp) the largest bias is 317.5 mV at ss_cold with ``in`` at 0.3 V
 (278.6 mV at vdd - 0.3 V) and 221.6 mV at tt, where the steady replicas set the floor,
-and the output settles in 50 us at ss_cold instead of 320 us.
+and the output settles in 50 us at ss_cold instead of 320 us. At ss, -40 C and 1.32 V it is
+318.2 mV on both ramps (277.9 mV with ``in`` at vdd - 0.3 V).
