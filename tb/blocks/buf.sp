@@ -1,19 +1,74 @@
 * heila_buf block bench
 .param vsw0=0.1 hold_offset=10m
 
+* follower alone for the offset shares and the output range
+* Those figures read xb only, so the other three copies are left out until the control
+* section sets alone to 0 and resets, and each operating point solves one buffer, not four.
+.param alone=1
+
+* start values of the follower's nets
+* Without them every operating point starts from zero and falls into gmin stepping. The
+* defaults are the tt operating point at 0.6 V, and the control section replaces them with
+* the run's own operating point before the offset shares.
+.param ns_cascgate=0.427 ns_cascmid1=0.1151 ns_cascmid2=0.06503 ns_cascmid3=0.02918
++ ns_cs=0.7244 ns_diode1=0.1264 ns_diode2=0.09893 ns_diode3=0.08091 ns_diode4=0.0669
++ ns_diode5=0.0552 ns_diode6=0.04501 ns_diode7=0.03592 ns_diode8=0.02765 ns_diode9=0.02003
++ ns_diode10=0.01293 ns_diode11=0.006281 ns_fold1=0.213 ns_fold2=0.2133 ns_mirror=0.7338
++ ns_mirrora=1.159 ns_mirrorb=1.159 ns_outgate=0.3123 ns_sinka1=0.1299 ns_sinka2=0.1031
++ ns_sinka3=0.08486 ns_sinka4=0.07042 ns_sinka5=0.05825 ns_sinka6=0.04759 ns_sinka7=0.03803
++ ns_sinka8=0.02931 ns_sinka9=0.02125 ns_sinka10=0.01374 ns_sinka11=0.006677
++ ns_sinkb1=0.1299 ns_sinkb2=0.1032 ns_sinkb3=0.08487 ns_sinkb4=0.07043 ns_sinkb5=0.05826
++ ns_sinkb6=0.0476 ns_sinkb7=0.03804 ns_sinkb8=0.02931 ns_sinkb9=0.02125 ns_sinkb10=0.01374
++ ns_sinkb11=0.006677 ns_sinkgate=0.3261 ns_stage1=0.7468 ns_tailcopy1=0.1384
++ ns_tailcopy2=0.1066 ns_tailcopy3=0.08674 ns_tailcopy4=0.07155 ns_tailcopy5=0.05895
++ ns_tailcopy6=0.04803 ns_tailcopy7=0.0383 ns_tailcopy8=0.02947 ns_tailcopy9=0.02134
++ ns_tailcopy10=0.01378 ns_tailcopy11=0.006689 ns_tailgate=0.8345 ns_zero=0.7468
+.if (alone == 1)
+.nodeset v(xb.cascgate)={ns_cascgate} v(xb.cascmid1)={ns_cascmid1}
++ v(xb.cascmid2)={ns_cascmid2} v(xb.cascmid3)={ns_cascmid3} v(xb.cs)={ns_cs}
++ v(xb.diode1)={ns_diode1} v(xb.diode2)={ns_diode2} v(xb.diode3)={ns_diode3}
++ v(xb.diode4)={ns_diode4} v(xb.diode5)={ns_diode5} v(xb.diode6)={ns_diode6}
++ v(xb.diode7)={ns_diode7} v(xb.diode8)={ns_diode8} v(xb.diode9)={ns_diode9}
++ v(xb.diode10)={ns_diode10} v(xb.diode11)={ns_diode11} v(xb.fold1)={ns_fold1}
++ v(xb.fold2)={ns_fold2} v(xb.mirror)={ns_mirror} v(xb.mirrora)={ns_mirrora}
++ v(xb.mirrorb)={ns_mirrorb} v(xb.outgate)={ns_outgate} v(xb.sinka1)={ns_sinka1}
++ v(xb.sinka2)={ns_sinka2} v(xb.sinka3)={ns_sinka3} v(xb.sinka4)={ns_sinka4}
++ v(xb.sinka5)={ns_sinka5} v(xb.sinka6)={ns_sinka6} v(xb.sinka7)={ns_sinka7}
++ v(xb.sinka8)={ns_sinka8} v(xb.sinka9)={ns_sinka9} v(xb.sinka10)={ns_sinka10}
++ v(xb.sinka11)={ns_sinka11} v(xb.sinkb1)={ns_sinkb1} v(xb.sinkb2)={ns_sinkb2}
++ v(xb.sinkb3)={ns_sinkb3} v(xb.sinkb4)={ns_sinkb4} v(xb.sinkb5)={ns_sinkb5}
++ v(xb.sinkb6)={ns_sinkb6} v(xb.sinkb7)={ns_sinkb7} v(xb.sinkb8)={ns_sinkb8}
++ v(xb.sinkb9)={ns_sinkb9} v(xb.sinkb10)={ns_sinkb10} v(xb.sinkb11)={ns_sinkb11}
++ v(xb.sinkgate)={ns_sinkgate} v(xb.stage1)={ns_stage1} v(xb.tailcopy1)={ns_tailcopy1}
++ v(xb.tailcopy2)={ns_tailcopy2} v(xb.tailcopy3)={ns_tailcopy3}
++ v(xb.tailcopy4)={ns_tailcopy4} v(xb.tailcopy5)={ns_tailcopy5}
++ v(xb.tailcopy6)={ns_tailcopy6} v(xb.tailcopy7)={ns_tailcopy7}
++ v(xb.tailcopy8)={ns_tailcopy8} v(xb.tailcopy9)={ns_tailcopy9}
++ v(xb.tailcopy10)={ns_tailcopy10} v(xb.tailcopy11)={ns_tailcopy11}
++ v(xb.tailgate)={ns_tailgate} v(xb.zero)={ns_zero}
+.endif
+
 * supplies, one a copy so that each copy's current reads alone
+.if (alone == 0)
 vdda vdda 0 {vdd}
+.endif
 vddb vddb 0 {vdd}
+.if (alone == 0)
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
+.endif
 vin inp 0 dc 0.6 ac 0
 vref vswref 0 {vsw0}
 
 * Sink each ib with an ideal source, where the bias block's mirror output will be.
+.if (alone == 0)
 iiba iba 0 250n
+.endif
 iibb ibb 0 250n
+.if (alone == 0)
 iibc ibc 0 250n
 iibd ibd 0 250n
+.endif
 
 * Track the wells with the gate bias, as the replica in heila_bias does. The control block
 * trims vshift until the pair's common source sits vsw0 above the wells.
@@ -24,12 +79,14 @@ vshift vgp vgpx -0.16
 * Open the loop at inn, a well whose load on out is about 40 fF against the 2 pF. The
 * inductor closes the loop at DC, so the output rests where the follower puts it, and the
 * capacitor drives inn at AC. The loop gain is -v(outa)/v(inna).
+.if (alone == 0)
 xa vdda 0 inp inna outa iba vgp heila_buf
 lbreak outa inna 1e12
 cbreak inna acin 1
 vac acin 0 dc 0 ac 1
 rloada outa adca 500
 xcloada adca 0 cap_cmim w=36.5u l=36.5u
+.endif
 
 * follower with the ADC's sampling kick
 * Step a source behind the 2 pF by 0.3 V, as a sampling capacitor arriving 0.3 V away does.
@@ -41,6 +98,7 @@ vkick kick 0 pwl(0 0 10u 0 10.01u 0.3 40u 0.3 40.01u 0)
 * followers held by the precharge switch until rdy rises, out starting at 0 V
 * Give each an input offset of one sign, so that the buffer pushes against the switch
 * as a die with that offset does.
+.if (alone == 0)
 vosc inpc inp {hold_offset}
 xc vddc 0 inpc outc outc ibc vgp heila_buf
 rloadc outc adcc 500
@@ -58,6 +116,7 @@ vholdd holdd inp 0
 vrdy rdy 0 pwl(0 0 20u 0 20.1u {vdd})
 vrdyb rdyb 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 .ic v(outc)=0 v(adcc)=0 v(outd)=0 v(adcd)=0
+.endif
 
 .control
 set noaskquit
@@ -78,6 +137,25 @@ repeat 6
   set shiftv = "$&shiftset"
 end
 alter vshift dc = $shiftv
+
+* take the start values from this operating point
+op
+set nets = ( cascgate cascmid1 cascmid2 cascmid3 cs diode1 diode2 diode3 diode4 diode5
++ diode6 diode7 diode8 diode9 diode10 diode11 fold1 fold2 mirror mirrora mirrorb outgate
++ sinka1 sinka2 sinka3 sinka4 sinka5 sinka6 sinka7 sinka8 sinka9 sinka10 sinka11 sinkb1
++ sinkb2 sinkb3 sinkb4 sinkb5 sinkb6 sinkb7 sinkb8 sinkb9 sinkb10 sinkb11 sinkgate stage1
++ tailcopy1 tailcopy2 tailcopy3 tailcopy4 tailcopy5 tailcopy6 tailcopy7 tailcopy8 tailcopy9
++ tailcopy10 tailcopy11 tailgate zero )
+foreach net $nets
+  let start = v(xb.{$net})
+  alterparam ns_{$net} = $&start
+end
+reset
+alter vshift dc = $shiftv
+
+* Solve the shares to 1 ppm. Started near the answer, Newton otherwise stops with out, a
+* high-impedance node, anywhere within the default 0.1 % of 0.6 V.
+option reltol=1e-6 vntol=1e-10
 
 * offset shares at 0.6 V
 * Step each device's threshold and current factor alone and weight the follower's error by
@@ -239,6 +317,7 @@ let total_mv = 1e3 * sqrt($total)
 echo "offset_sigma_mv = $&total_mv"
 
 * output range of the follower, gates tracking the wells
+option reltol=1e-3 vntol=1e-6
 dc vin 0.02 $vtop 5m
 let err = 1e3*(v(outb) - v(inp))
 meas dc err_mid find err at=0.6
@@ -252,6 +331,10 @@ let out_low = vecmax(sweep * off_low + 0.02 * (1 - off_low))
 let out_high = vecmin(sweep * off_high + $vtop * (1 - off_high))
 echo "out_low = $&out_low"
 echo "out_high = $&out_high"
+
+* all four copies for the loop gain, kick and hold
+alterparam alone = 0
+reset
 
 * figures at 0.3 V, 0.6 V and vdd - 0.3 V
 foreach vinv 0.3 0.6 $vhigh
