@@ -129,6 +129,11 @@ let highset = v(vddb) - 0.3
 set vhigh = "$&highset"
 set shiftv = -0.16
 
+* Solve the gate bias and the shares to 1 ppm, here and again after the reset, which drops
+* the option. Started near the answer from the nodesets, Newton otherwise stops with cs and
+* out anywhere within the default 0.1 % of their values, and the gate bias moved by 0.7 mV.
+option reltol=1e-6 vntol=1e-10
+
 * set the gate bias at 0.6 V
 repeat 6
   alter vshift dc = $shiftv
@@ -152,9 +157,6 @@ foreach net $nets
 end
 reset
 alter vshift dc = $shiftv
-
-* Solve the shares to 1 ppm. Started near the answer, Newton otherwise stops with out, a
-* high-impedance node, anywhere within the default 0.1 % of 0.6 V.
 option reltol=1e-6 vntol=1e-10
 
 * offset shares at 0.6 V

@@ -235,17 +235,17 @@ set total = "$&total"
 let total_mv = 1e3 * sqrt($total)
 echo "offset_sigma_mv = $&total_mv"
 
-* Add the probe cell back
-alterparam alone = 0
-reset
-option reltol=1e-4 vntol=1e-6
-op
 let vddv = v(vdd)
 let cmhiv = vddv - 0.3
 let vmaxv = vddv - 0.05
 set vddset = "$&vddv"
 set cmhi = "$&cmhiv"
 set vmax = "$&vmaxv"
+
+* Add the probe cell back
+alterparam alone = 0
+reset
+option reltol=1e-4 vntol=1e-6
 foreach cmv 0.3 0.6 $cmhi
   if $cmv < 0.45
     set tag = lo
@@ -312,12 +312,11 @@ foreach cmv 0.3 0.6 $cmhi
     echo "cell_supply_na = $&icell"
   end
 
-  * Measure the transconductance and its phase at 10 kHz
-  ac lin 1 10 10
-  let gm_b = mag(i(vprobeout)) * 1e6
+  * Measure the transconductance at 10 Hz and its phase at 10 kHz
+  ac dec 1 10 10k
+  let gm_b = mag(i(vprobeout)[0]) * 1e6
   echo "gm_b_us_$tag = $&gm_b"
-  ac lin 1 10k 10k
-  let phase = 180 / pi * cph(i(vprobeout))
+  let phase = 180 / pi * cph(i(vprobeout))[3]
   echo "gm_phase_10k_deg_$tag = $&phase"
 
   * Measure the well and output capacitances at 10 kHz
