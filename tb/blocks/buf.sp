@@ -1,9 +1,9 @@
 * heila_buf block bench
 .param vsw0=0.1 hold_offset=10m
 
-* follower alone for the offset shares and the output range
-* Those figures read xb only, so the other three copies are left out until the control
-* section sets alone to 0 and resets, and each operating point solves one buffer, not four.
+* follower alone for the offset shares, the output range and the gate bias
+* These read xb only, so the other three copies are left out until the control section
+* sets alone to 0 and resets, and each operating point solves one buffer, not four.
 .param alone=1
 
 * start values of the follower's nets
@@ -319,6 +319,7 @@ let total_mv = 1e3 * sqrt($total)
 echo "offset_sigma_mv = $&total_mv"
 
 * output range of the follower, gates tracking the wells
+* Sweep at the default tolerance, because each point starts from the one before.
 option reltol=1e-3 vntol=1e-6
 dc vin 0.02 $vtop 5m
 let err = 1e3*(v(outb) - v(inp))
@@ -334,6 +335,27 @@ let out_high = vecmin(sweep * off_high + $vtop * (1 - off_high))
 echo "out_low = $&out_low"
 echo "out_high = $&out_high"
 
+* set the gate bias at each level on the follower alone
+option reltol=1e-6 vntol=1e-10
+foreach vinv 0.3 0.6 $vhigh
+  alter vin dc = $vinv
+  repeat 6
+    alter vshift dc = $shiftv
+    op
+    let shiftset = $shiftv + $vsw0v - (v(xb.cs) - v(inp))
+    set shiftv = "$&shiftset"
+  end
+  if $vinv < 0.45
+    set shift_low = $shiftv
+  else
+    if $vinv < 0.7
+      set shift_mid = $shiftv
+    else
+      set shift_high = $shiftv
+    end
+  end
+end
+
 * all four copies for the loop gain, kick and hold
 alterparam alone = 0
 reset
@@ -342,22 +364,17 @@ reset
 foreach vinv 0.3 0.6 $vhigh
   if $vinv < 0.45
     set level = low
+    set shiftv = $shift_low
   else
     if $vinv < 0.7
       set level = mid
+      set shiftv = $shift_mid
     else
       set level = high
+      set shiftv = $shift_high
     end
   end
   alter vin dc = $vinv
-
-  * set the gate bias at this level
-  repeat 6
-    alter vshift dc = $shiftv
-    op
-    let shiftset = $shiftv + $vsw0v - (v(xb.cs) - v(inp))
-    set shiftv = "$&shiftset"
-  end
   alter vshift dc = $shiftv
 
   * operating point
