@@ -335,7 +335,6 @@ foreach cmv 0.3 0.6 $cmhi
   alter @vprobeinn[acmag] = 0.5
 
   * Sweep the forced output with the servo closed
-  dc vampout 0.6 0.1 -0.01
   * Start the sweep at 0.15 V, because its first point at 0.1 V with the wells at 0.3 V
   * found no operating point.
   dc vampout 0.15 $vmax 0.005
