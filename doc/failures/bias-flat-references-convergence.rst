@@ -9,14 +9,18 @@ which an amplifier makes by holding a pnpMPA's V_EB across a twelvefold copy of 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V_SW0, -40 to 85 C, 1.08 and 1.32 V, nf 0.3 V to vdd - 0.3 V | 87.5 to 92.3 mV | 86.1 to 102.1 mV | 87.6 to 91.7 mV |
+| V_SW0, -40 to 85 C, 1.08 and 1.32 V, nf 0.3 V to vdd - 0.3 V | 86.4 to 92.1 mV | 86.1 to 102.1 mV | 86.5 to 91.1 mV |
 | DAC current change from 27 C, at -40 and 85 C | -1.9 and +0.5 % | -4.8 and +2.4 % | +1.2 and -0.9 % |
+| supply current of the block at the middle code | 4.31 uA | 3.63 uA | 5.27 uA |
 | V_BE loop gain, unity, margin | 54.8 dB, 2.24 MHz, 94 deg | 57.3 dB, 2.95 MHz, 97 deg | 52.8 dB, 1.79 MHz, 88 deg |
 | V_SW0 loop gain, unity, margin | 45.2 dB, 113 kHz, 103 deg | 45.8 dB, 124 kHz, 115 deg | 44.6 dB, 115 kHz, 92 deg |
 
 V_SW0 reaches 101 to 102 mV only at ss_cold with nf at 0.3 V, where the amplifier pair's
-drains leave it less than 0.1 V of V_SD. The V_SW0 figures are from operating points at
-each condition in one session, the loop figures from the biasloop bench.
+drains leave it less than 0.1 V of V_SD. The V_SW0 and DAC figures are from the bias bench's
+temperature and supply sweep, the loop figures from the biasloop bench, both on the
+schematic at each corner. At tt the bias bench's 1 ms ramp stopped at 621 us with "timestep
+too small" on supply_ok, so that run gave no row value. The a and b of the DAC current
+were fitted for a flat voltage over the string, not yet to the raw offset with mismatch.
 
 In the whole filter it fails, and the macro keeps the references of before:
 
