@@ -64,10 +64,7 @@ def phase_margin(freq, ratio):
 LOOPS = {
     "cascodea": ("heila_gm", "xcascodea", 2),
     "cascodeb": ("heila_gm", "xcascodeb", 2),
-    "vbe": ("heila_bias", "xvbe_pass", 2),
-    "shift": ("heila_bias", "xshift_shunt", 2),
 }
-CELL_LOOPS = {"gm": ("cascodea", "cascodeb"), "bias": ("vbe", "shift")}
 
 
 def break_cell(netlist, cell, device, terminal, name):
@@ -140,37 +137,6 @@ bservo inn cm v = 0.3*tanh(1e10*i(vhold)/0.3)
 """
 
 
-def bias_deck(header, netlist, loop):
-    """The bias block at the middle code with nf at 0.6 V and its pins on diodes, one loop broken."""
-    cell, device, terminal = LOOPS[loop]
-    broken = break_cell(netlist, cell, device, terminal, "heila_bias_broken")
-    return f"""bias loop gain, {loop}
-.include {header}
-.include {netlist_path()}
-{broken}
-.option method=gear reltol=1e-5
-
-vsupply vdd 0 {{vdd}}
-vnf nf 0 0.6
-vfc0 fc0 0 0
-vfc1 fc1 0 0
-vfc2 fc2 0 0
-vfc3 fc3 0 {{vdd}}
-xbias vdd 0 fc0 fc1 fc2 fc3 nf ib_gm1 ib_gm2 ib_gm3 ib_dac ib_buf vgp1 vgp2 vgp3 vgpb rdy
-+ driver load heila_bias_broken
-
-* each pin on its consumer's diode, as in the bias block bench
-xlgm1 ib_gm1 ib_gm1 vdd vdd sg13_lv_pmos w=16u l=5u ng=4
-xlgm2 ib_gm2 ib_gm2 vdd vdd sg13_lv_pmos w=16u l=5u ng=4
-xlgm3 ib_gm3 ib_gm3 vdd vdd sg13_lv_pmos w=16u l=5u ng=4
-xldac ib_dac ib_dac vdd vdd sg13_lv_pmos w=4u l=5u ng=1
-xlbuf ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=5u ng=1
-
-* break of the loop
-{injection('driver', 'load', start=1)}.end
-"""
-
-
 GM_NETS = {"vdd": "vdd", "vss": "0", "inp": "cm", "inn": "inn", "out": "out", "ib": "ib",
            "trp": "trp", "trn": "trn", "loop_driver": "driver", "loop_load": "load"}
 
@@ -210,8 +176,7 @@ def loop_bench(folder, loop):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist):
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    build = bias_deck if LOOPS[loop][0] == "heila_bias" else gm_deck
-    deck = build(Path(header).resolve(), Path(netlist).read_text(), loop)
+    deck = gm_deck(Path(header).resolve(), Path(netlist).read_text(), loop)
     sim.run(deck, folder, loop)
     freq, driver, load, probe = read_runs(folder)
     ratio = return_ratio(driver, load, probe)
@@ -224,18 +189,15 @@ def loop_bench(folder, loop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", choices=sorted(CELL_LOOPS))
+    parser.add_argument("cell", choices=["gm"])
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loopgain"))
     try:
-        margins = [loop_bench(folder / loop, loop) for loop in CELL_LOOPS[args.cell]]
+        margins = [loop_bench(folder / loop, loop) for loop in ("cascodea", "cascodeb")]
     except (measure.MeasureError, sim.SimulationError) as error:
         print(f"loopgain {args.cell}: {error}", file=sys.stderr)
         return 1
-    if args.cell == "gm":
-        print(f"cascode_pm_deg = {min(margins):.2f}")
-    else:
-        print(f"reference_pm_deg = {min(margins):.2f}")
+    print(f"cascode_pm_deg = {min(margins):.2f}")
     return 0
 
 

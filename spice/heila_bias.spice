@@ -10,28 +10,28 @@ xcore_sink core_sink_gate core_sink_gate vss vss sg13_lv_nmos w=5u l=5u ng=1 $ g
 xcore_mirror_cascode core_gate core_cascode core_mirror vss sg13_lv_nmos w=4u l=1u ng=1 $ gives both sinks one V_DS
 xcore_mirror core_mirror core_sink_gate vss vss sg13_lv_nmos w=5u l=5u ng=1 $ matches the diode sink
 
-* Cutoff strings, typed out by gen_heila_bias.py
+* Cutoff string, typed out by gen_heila_bias.py
 * The four pins select one of 16 taps. The segments grow by the step, so every code moves
-* the currents by the same 4.2 % and the sixteen span 1.85. A binary series string cannot
-* have both, as its largest step is its smallest segment over the fixed part.
-* Core string, selected from vdd, where every switch has the whole supply as V_SG
-xcore_fixed1 core_source core_fixed_joint1 vss rppd w=1u l=131.98u b=0 $ 67.95 kOhm, the string at code 15
-xcore_fixed2 core_fixed_joint1 core_tap15 vss rppd w=1u l=131.98u b=0 $ next piece
-xcore_segment14 core_tap15 core_tap14 vss rppd w=1u l=10.99u b=0 $ 2.89 kOhm, 4.2 % of the string at code 15
-xcore_segment13 core_tap14 core_tap13 vss rppd w=1u l=11.46u b=0 $ 3.02 kOhm, 4.2 % of the string at code 14
-xcore_segment12 core_tap13 core_tap12 vss rppd w=1u l=11.96u b=0 $ 3.14 kOhm, 4.2 % of the string at code 13
-xcore_segment11 core_tap12 core_tap11 vss rppd w=1u l=12.47u b=0 $ 3.27 kOhm, 4.2 % of the string at code 12
-xcore_segment10 core_tap11 core_tap10 vss rppd w=1u l=13.01u b=0 $ 3.41 kOhm, 4.2 % of the string at code 11
-xcore_segment9 core_tap10 core_tap9 vss rppd w=1u l=13.56u b=0 $ 3.55 kOhm, 4.2 % of the string at code 10
-xcore_segment8 core_tap9 core_tap8 vss rppd w=1u l=14.15u b=0 $ 3.70 kOhm, 4.2 % of the string at code 9
-xcore_segment7 core_tap8 core_tap7 vss rppd w=1u l=14.75u b=0 $ 3.86 kOhm, 4.2 % of the string at code 8
-xcore_segment6 core_tap7 core_tap6 vss rppd w=1u l=15.38u b=0 $ 4.02 kOhm, 4.2 % of the string at code 7
-xcore_segment5 core_tap6 core_tap5 vss rppd w=1u l=16.04u b=0 $ 4.19 kOhm, 4.2 % of the string at code 6
-xcore_segment4 core_tap5 core_tap4 vss rppd w=1u l=16.72u b=0 $ 4.37 kOhm, 4.2 % of the string at code 5
-xcore_segment3 core_tap4 core_tap3 vss rppd w=1u l=17.44u b=0 $ 4.55 kOhm, 4.2 % of the string at code 4
-xcore_segment2 core_tap3 core_tap2 vss rppd w=1u l=18.18u b=0 $ 4.74 kOhm, 4.2 % of the string at code 3
-xcore_segment1 core_tap2 core_tap1 vss rppd w=1u l=18.96u b=0 $ 4.94 kOhm, 4.2 % of the string at code 2
-xcore_segment0 core_tap1 core_tap0 vss rppd w=1u l=19.77u b=0 $ 5.15 kOhm, 4.2 % of the string at code 1
+* the core current by the same 4.2 % and the sixteen span 1.85. A binary series string
+* cannot have both, as its largest step is its smallest segment over the fixed part.
+xcore_fixed1 core_source core_fixed_joint1 vss rppd w=1u l=137.67u b=0 $ 70.88 kOhm, the string at code 15 less the switches
+xcore_fixed2 core_fixed_joint1 core_tap15 vss rppd w=1u l=137.67u b=0 $ next piece
+xcore_segment14 core_tap15 core_tap14 vss rppd w=1u l=11.47u b=0 $ 3.02 kOhm, 4.2 % of the string at code 15
+xcore_segment13 core_tap14 core_tap13 vss rppd w=1u l=11.96u b=0 $ 3.14 kOhm, 4.2 % of the string at code 14
+xcore_segment12 core_tap13 core_tap12 vss rppd w=1u l=12.48u b=0 $ 3.28 kOhm, 4.2 % of the string at code 13
+xcore_segment11 core_tap12 core_tap11 vss rppd w=1u l=13.01u b=0 $ 3.41 kOhm, 4.2 % of the string at code 12
+xcore_segment10 core_tap11 core_tap10 vss rppd w=1u l=13.57u b=0 $ 3.56 kOhm, 4.2 % of the string at code 11
+xcore_segment9 core_tap10 core_tap9 vss rppd w=1u l=14.15u b=0 $ 3.71 kOhm, 4.2 % of the string at code 10
+xcore_segment8 core_tap9 core_tap8 vss rppd w=1u l=14.76u b=0 $ 3.86 kOhm, 4.2 % of the string at code 9
+xcore_segment7 core_tap8 core_tap7 vss rppd w=1u l=15.39u b=0 $ 4.02 kOhm, 4.2 % of the string at code 8
+xcore_segment6 core_tap7 core_tap6 vss rppd w=1u l=16.05u b=0 $ 4.19 kOhm, 4.2 % of the string at code 7
+xcore_segment5 core_tap6 core_tap5 vss rppd w=1u l=16.73u b=0 $ 4.37 kOhm, 4.2 % of the string at code 6
+xcore_segment4 core_tap5 core_tap4 vss rppd w=1u l=17.45u b=0 $ 4.55 kOhm, 4.2 % of the string at code 5
+xcore_segment3 core_tap4 core_tap3 vss rppd w=1u l=18.19u b=0 $ 4.74 kOhm, 4.2 % of the string at code 4
+xcore_segment2 core_tap3 core_tap2 vss rppd w=1u l=18.97u b=0 $ 4.94 kOhm, 4.2 % of the string at code 3
+xcore_segment1 core_tap2 core_tap1 vss rppd w=1u l=19.77u b=0 $ 5.15 kOhm, 4.2 % of the string at code 2
+xcore_segment0 core_tap1 core_tap0 vss rppd w=1u l=20.62u b=0 $ 5.37 kOhm, 4.2 % of the string at code 1
+* Select the tap from vdd, where every switch has the whole supply as V_SG.
 xcore_switch0_0 core_mux1_0 fc0 core_tap0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
 xcore_switch0_1 core_mux1_0 fc0_bar core_tap1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
 xcore_switch0_2 core_mux1_1 fc0 core_tap2 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
@@ -62,139 +62,38 @@ xcore_switch2_2 core_mux3_1 fc2 core_mux2_2 vdd sg13_lv_pmos w=10u l=0.15u ng=2 
 xcore_switch2_3 core_mux3_1 fc2_bar core_mux2_3 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
 xcore_switch3_0 vdd fc3 core_mux3_0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
 xcore_switch3_1 vdd fc3_bar core_mux3_1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-* V_BE string, twelve copies of the core string, selected to vss
-xvbe_fixed1 vbe_top vbe_fixed_joint1 vss rppd w=0.5u l=234.27u b=0 $ 833.73 kOhm, the string at code 15
-xvbe_fixed2 vbe_fixed_joint1 vbe_fixed_joint2 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_fixed3 vbe_fixed_joint2 vbe_fixed_joint3 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_fixed4 vbe_fixed_joint3 vbe_fixed_joint4 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_fixed5 vbe_fixed_joint4 vbe_fixed_joint5 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_fixed6 vbe_fixed_joint5 vbe_fixed_joint6 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_fixed7 vbe_fixed_joint6 vbe_tap15 vss rppd w=0.5u l=234.27u b=0 $ next piece
-xvbe_segment14 vbe_tap15 vbe_tap14 vss rppd w=0.5u l=68.68u b=0 $ 35.02 kOhm, 4.2 % of the string at code 15
-xvbe_segment13 vbe_tap14 vbe_tap13 vss rppd w=0.5u l=71.58u b=0 $ 36.49 kOhm, 4.2 % of the string at code 14
-xvbe_segment12 vbe_tap13 vbe_tap12 vss rppd w=0.5u l=74.60u b=0 $ 38.02 kOhm, 4.2 % of the string at code 13
-xvbe_segment11 vbe_tap12 vbe_tap11 vss rppd w=0.5u l=77.74u b=0 $ 39.62 kOhm, 4.2 % of the string at code 12
-xvbe_segment10 vbe_tap11 vbe_tap10 vss rppd w=0.5u l=81.02u b=0 $ 41.28 kOhm, 4.2 % of the string at code 11
-xvbe_segment9 vbe_tap10 vbe_tap9 vss rppd w=0.5u l=84.43u b=0 $ 43.01 kOhm, 4.2 % of the string at code 10
-xvbe_segment8 vbe_tap9 vbe_tap8 vss rppd w=0.5u l=87.99u b=0 $ 44.82 kOhm, 4.2 % of the string at code 9
-xvbe_segment7 vbe_tap8 vbe_tap7 vss rppd w=0.5u l=91.70u b=0 $ 46.70 kOhm, 4.2 % of the string at code 8
-xvbe_segment6 vbe_tap7 vbe_tap6 vss rppd w=0.5u l=95.56u b=0 $ 48.67 kOhm, 4.2 % of the string at code 7
-xvbe_segment5 vbe_tap6 vbe_tap5 vss rppd w=0.5u l=99.58u b=0 $ 50.71 kOhm, 4.2 % of the string at code 6
-xvbe_segment4 vbe_tap5 vbe_tap4 vss rppd w=0.5u l=103.78u b=0 $ 52.84 kOhm, 4.2 % of the string at code 5
-xvbe_segment3 vbe_tap4 vbe_tap3 vss rppd w=0.5u l=108.15u b=0 $ 55.06 kOhm, 4.2 % of the string at code 4
-xvbe_segment2 vbe_tap3 vbe_tap2 vss rppd w=0.5u l=112.70u b=0 $ 57.37 kOhm, 4.2 % of the string at code 3
-xvbe_segment1 vbe_tap2 vbe_tap1 vss rppd w=0.5u l=117.45u b=0 $ 59.78 kOhm, 4.2 % of the string at code 2
-xvbe_segment0 vbe_tap1 vbe_tap0 vss rppd w=0.5u l=122.39u b=0 $ 62.29 kOhm, 4.2 % of the string at code 1
-xvbe_switch0_0 vbe_mux1_0 fc0_bar vbe_tap0 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_1 vbe_mux1_0 fc0 vbe_tap1 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_2 vbe_mux1_1 fc0_bar vbe_tap2 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_3 vbe_mux1_1 fc0 vbe_tap3 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_4 vbe_mux1_2 fc0_bar vbe_tap4 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_5 vbe_mux1_2 fc0 vbe_tap5 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_6 vbe_mux1_3 fc0_bar vbe_tap6 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_7 vbe_mux1_3 fc0 vbe_tap7 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_8 vbe_mux1_4 fc0_bar vbe_tap8 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_9 vbe_mux1_4 fc0 vbe_tap9 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_10 vbe_mux1_5 fc0_bar vbe_tap10 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_11 vbe_mux1_5 fc0 vbe_tap11 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_12 vbe_mux1_6 fc0_bar vbe_tap12 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_13 vbe_mux1_6 fc0 vbe_tap13 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_14 vbe_mux1_7 fc0_bar vbe_tap14 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch0_15 vbe_mux1_7 fc0 vbe_tap15 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_0 vbe_mux2_0 fc1_bar vbe_mux1_0 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_1 vbe_mux2_0 fc1 vbe_mux1_1 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_2 vbe_mux2_1 fc1_bar vbe_mux1_2 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_3 vbe_mux2_1 fc1 vbe_mux1_3 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_4 vbe_mux2_2 fc1_bar vbe_mux1_4 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_5 vbe_mux2_2 fc1 vbe_mux1_5 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_6 vbe_mux2_3 fc1_bar vbe_mux1_6 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch1_7 vbe_mux2_3 fc1 vbe_mux1_7 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch2_0 vbe_mux3_0 fc2_bar vbe_mux2_0 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch2_1 vbe_mux3_0 fc2 vbe_mux2_1 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch2_2 vbe_mux3_1 fc2_bar vbe_mux2_2 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch2_3 vbe_mux3_1 fc2 vbe_mux2_3 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch3_0 vss fc3_bar vbe_mux3_0 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-xvbe_switch3_1 vss fc3 vbe_mux3_1 vss sg13_lv_nmos w=4u l=0.15u ng=1 $ four in series below 1 % of the string
-* Replica source string, one copy of the core string. Its tap is sensed through
-* transmission gates, so their resistance does not count.
-xshift_fixed1 replica_source shift_fixed_joint1 vss rppd w=1u l=133.83u b=0 $ 68.90 kOhm, the string at code 15
-xshift_fixed2 shift_fixed_joint1 shift_tap15 vss rppd w=1u l=133.83u b=0 $ next piece
-xshift_segment14 shift_tap15 shift_tap14 vss rppd w=1u l=10.99u b=0 $ 2.89 kOhm, 4.2 % of the string at code 15
-xshift_segment13 shift_tap14 shift_tap13 vss rppd w=1u l=11.46u b=0 $ 3.02 kOhm, 4.2 % of the string at code 14
-xshift_segment12 shift_tap13 shift_tap12 vss rppd w=1u l=11.96u b=0 $ 3.14 kOhm, 4.2 % of the string at code 13
-xshift_segment11 shift_tap12 shift_tap11 vss rppd w=1u l=12.47u b=0 $ 3.27 kOhm, 4.2 % of the string at code 12
-xshift_segment10 shift_tap11 shift_tap10 vss rppd w=1u l=13.01u b=0 $ 3.41 kOhm, 4.2 % of the string at code 11
-xshift_segment9 shift_tap10 shift_tap9 vss rppd w=1u l=13.56u b=0 $ 3.55 kOhm, 4.2 % of the string at code 10
-xshift_segment8 shift_tap9 shift_tap8 vss rppd w=1u l=14.15u b=0 $ 3.70 kOhm, 4.2 % of the string at code 9
-xshift_segment7 shift_tap8 shift_tap7 vss rppd w=1u l=14.75u b=0 $ 3.86 kOhm, 4.2 % of the string at code 8
-xshift_segment6 shift_tap7 shift_tap6 vss rppd w=1u l=15.38u b=0 $ 4.02 kOhm, 4.2 % of the string at code 7
-xshift_segment5 shift_tap6 shift_tap5 vss rppd w=1u l=16.04u b=0 $ 4.19 kOhm, 4.2 % of the string at code 6
-xshift_segment4 shift_tap5 shift_tap4 vss rppd w=1u l=16.72u b=0 $ 4.37 kOhm, 4.2 % of the string at code 5
-xshift_segment3 shift_tap4 shift_tap3 vss rppd w=1u l=17.44u b=0 $ 4.55 kOhm, 4.2 % of the string at code 4
-xshift_segment2 shift_tap3 shift_tap2 vss rppd w=1u l=18.18u b=0 $ 4.74 kOhm, 4.2 % of the string at code 3
-xshift_segment1 shift_tap2 shift_tap1 vss rppd w=1u l=18.96u b=0 $ 4.94 kOhm, 4.2 % of the string at code 2
-xshift_segment0 shift_tap1 shift_tap0 vss rppd w=1u l=19.77u b=0 $ 5.15 kOhm, 4.2 % of the string at code 1
-xshift_switch0_0_n shift_mux1_0 fc0_bar shift_tap0 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_0_p shift_mux1_0 fc0 shift_tap0 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_1_n shift_mux1_0 fc0 shift_tap1 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_1_p shift_mux1_0 fc0_bar shift_tap1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_2_n shift_mux1_1 fc0_bar shift_tap2 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_2_p shift_mux1_1 fc0 shift_tap2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_3_n shift_mux1_1 fc0 shift_tap3 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_3_p shift_mux1_1 fc0_bar shift_tap3 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_4_n shift_mux1_2 fc0_bar shift_tap4 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_4_p shift_mux1_2 fc0 shift_tap4 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_5_n shift_mux1_2 fc0 shift_tap5 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_5_p shift_mux1_2 fc0_bar shift_tap5 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_6_n shift_mux1_3 fc0_bar shift_tap6 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_6_p shift_mux1_3 fc0 shift_tap6 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_7_n shift_mux1_3 fc0 shift_tap7 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_7_p shift_mux1_3 fc0_bar shift_tap7 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_8_n shift_mux1_4 fc0_bar shift_tap8 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_8_p shift_mux1_4 fc0 shift_tap8 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_9_n shift_mux1_4 fc0 shift_tap9 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_9_p shift_mux1_4 fc0_bar shift_tap9 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_10_n shift_mux1_5 fc0_bar shift_tap10 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_10_p shift_mux1_5 fc0 shift_tap10 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_11_n shift_mux1_5 fc0 shift_tap11 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_11_p shift_mux1_5 fc0_bar shift_tap11 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_12_n shift_mux1_6 fc0_bar shift_tap12 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_12_p shift_mux1_6 fc0 shift_tap12 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_13_n shift_mux1_6 fc0 shift_tap13 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_13_p shift_mux1_6 fc0_bar shift_tap13 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_14_n shift_mux1_7 fc0_bar shift_tap14 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_14_p shift_mux1_7 fc0 shift_tap14 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch0_15_n shift_mux1_7 fc0 shift_tap15 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch0_15_p shift_mux1_7 fc0_bar shift_tap15 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_0_n shift_mux2_0 fc1_bar shift_mux1_0 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_0_p shift_mux2_0 fc1 shift_mux1_0 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_1_n shift_mux2_0 fc1 shift_mux1_1 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_1_p shift_mux2_0 fc1_bar shift_mux1_1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_2_n shift_mux2_1 fc1_bar shift_mux1_2 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_2_p shift_mux2_1 fc1 shift_mux1_2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_3_n shift_mux2_1 fc1 shift_mux1_3 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_3_p shift_mux2_1 fc1_bar shift_mux1_3 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_4_n shift_mux2_2 fc1_bar shift_mux1_4 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_4_p shift_mux2_2 fc1 shift_mux1_4 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_5_n shift_mux2_2 fc1 shift_mux1_5 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_5_p shift_mux2_2 fc1_bar shift_mux1_5 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_6_n shift_mux2_3 fc1_bar shift_mux1_6 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_6_p shift_mux2_3 fc1 shift_mux1_6 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch1_7_n shift_mux2_3 fc1 shift_mux1_7 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch1_7_p shift_mux2_3 fc1_bar shift_mux1_7 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch2_0_n shift_mux3_0 fc2_bar shift_mux2_0 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch2_0_p shift_mux3_0 fc2 shift_mux2_0 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch2_1_n shift_mux3_0 fc2 shift_mux2_1 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch2_1_p shift_mux3_0 fc2_bar shift_mux2_1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch2_2_n shift_mux3_1 fc2_bar shift_mux2_2 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch2_2_p shift_mux3_1 fc2 shift_mux2_2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch2_3_n shift_mux3_1 fc2 shift_mux2_3 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch2_3_p shift_mux3_1 fc2_bar shift_mux2_3 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch3_0_n shift_sense fc3_bar shift_mux3_0 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch3_0_p shift_sense fc3 shift_mux3_0 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-xshift_switch3_1_n shift_sense fc3 shift_mux3_1 vss sg13_lv_nmos w=1u l=0.15u ng=1 $ carries no current, passes the lower half of the range
-xshift_switch3_1_p shift_sense fc3_bar shift_mux3_1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ passes the upper half
-* End of the cutoff strings
+* wire load estimate of the taps and the selector
+cw_core_tap0 core_tap0 vss 1f
+cw_core_tap1 core_tap1 vss 1f
+cw_core_tap2 core_tap2 vss 1f
+cw_core_tap3 core_tap3 vss 1f
+cw_core_tap4 core_tap4 vss 1f
+cw_core_tap5 core_tap5 vss 1f
+cw_core_tap6 core_tap6 vss 1f
+cw_core_tap7 core_tap7 vss 1f
+cw_core_tap8 core_tap8 vss 1f
+cw_core_tap9 core_tap9 vss 1f
+cw_core_tap10 core_tap10 vss 1f
+cw_core_tap11 core_tap11 vss 1f
+cw_core_tap12 core_tap12 vss 1f
+cw_core_tap13 core_tap13 vss 1f
+cw_core_tap14 core_tap14 vss 1f
+cw_core_tap15 core_tap15 vss 1f
+cw_core_mux1_0 core_mux1_0 vss 2f
+cw_core_mux1_1 core_mux1_1 vss 2f
+cw_core_mux1_2 core_mux1_2 vss 2f
+cw_core_mux1_3 core_mux1_3 vss 2f
+cw_core_mux1_4 core_mux1_4 vss 2f
+cw_core_mux1_5 core_mux1_5 vss 2f
+cw_core_mux1_6 core_mux1_6 vss 2f
+cw_core_mux1_7 core_mux1_7 vss 2f
+cw_core_mux2_0 core_mux2_0 vss 2f
+cw_core_mux2_1 core_mux2_1 vss 2f
+cw_core_mux2_2 core_mux2_2 vss 2f
+cw_core_mux2_3 core_mux2_3 vss 2f
+cw_core_mux3_0 core_mux3_0 vss 2f
+cw_core_mux3_1 core_mux3_1 vss 2f
+* End of the cutoff string
 
 * Trim code complements
 xinverter3_p fc3_bar fc3 vdd vdd sg13_lv_pmos w=0.3u l=0.15u ng=1 $ minimum inverter
@@ -236,30 +135,14 @@ xbuf_sink buf_bottom main_gate vss vss sg13_lv_nmos w=30u l=10u ng=30 $ 30 units
 xbuf_cascode1 buf_middle main_cascode1 buf_bottom vss sg13_lv_nmos w=30u l=2u ng=30 $ 30 cascode units
 xbuf_cascode2 ib_buf main_cascode2 buf_middle vss sg13_lv_nmos w=30u l=2u ng=30 $ 30 cascode units
 
-* Start-up boost
-* Add twice each gm cell's reference current until rdy, so that the cell's own sink bias
-* charges its large sink stacks three times as fast. Without it the cells' cascode
-* amplifiers were still recovering at the end of the 300 us power-up at ss_cold.
-xgm1_boost ib_gm1 main_gate gm1_boost vss sg13_lv_nmos w=24u l=10u ng=24 $ 24 units, 200 nA until rdy
-xgm1_boost_switch gm1_boost delay2_first vss vss sg13_lv_nmos w=1u l=0.15u ng=1 $ on while rdy is low
-xgm2_boost ib_gm2 main_gate gm2_boost vss sg13_lv_nmos w=24u l=10u ng=24 $ 24 units, 200 nA until rdy
-xgm2_boost_switch gm2_boost delay2_first vss vss sg13_lv_nmos w=1u l=0.15u ng=1 $ on while rdy is low
-xgm3_boost ib_gm3 main_gate gm3_boost vss sg13_lv_nmos w=14u l=10u ng=14 $ 14 units, 117 nA until rdy
-xgm3_boost_switch gm3_boost delay2_first vss vss sg13_lv_nmos w=1u l=0.15u ng=1 $ on while rdy is low
-
-* DAC reference
-* Sum a copy of the core current and a copy of the V_BE current, both over the same tap of
-* a copy of the core string, so that the DAC current is a flat voltage over the trimmed R.
+* DAC sink mirror
 xdac_copy dac_cascode2 core_gate vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ one core finger, 50 nA
 xdac_cascode2 dac_cascode2 dac_cascode2 dac_cascode1 vss sg13_lv_nmos w=5u l=2u ng=5 $ five cascode units
 xdac_cascode1 dac_cascode1 dac_cascode1 dac_gate vss sg13_lv_nmos w=5u l=2u ng=5 $ five cascode units
 xdac_sink dac_gate dac_gate vss vss sg13_lv_nmos w=5u l=10u ng=5 $ main unit at 10 nA
-xdac_out_sink dac_bottom dac_gate vss vss sg13_lv_nmos w=1u l=10u ng=1 $ 1 of 5 units, 10 nA
-xdac_out_cascode1 dac_middle dac_cascode1 dac_bottom vss sg13_lv_nmos w=1u l=2u ng=1 $ 1 cascode unit
-xdac_out_cascode2 ib_dac dac_cascode2 dac_middle vss sg13_lv_nmos w=1u l=2u ng=1 $ 1 cascode unit
-xdac_vbe_top ib_dac vbe_mirror dac_vbe1 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ 1/40 of the V_BE current, 15 nA at tt
-xdac_vbe_middle dac_vbe1 vbe_mirror dac_vbe2 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ middle of the stack
-xdac_vbe_bottom dac_vbe2 vbe_mirror vss vss sg13_lv_nmos w=0.5u l=20u ng=1 $ bottom of the stack
+xdac_out_sink dac_bottom dac_gate vss vss sg13_lv_nmos w=2u l=10u ng=2 $ 2 of 5 units, 20 nA
+xdac_out_cascode1 dac_middle dac_cascode1 dac_bottom vss sg13_lv_nmos w=2u l=2u ng=2 $ 2 cascode units
+xdac_out_cascode2 ib_dac dac_cascode2 dac_middle vss sg13_lv_nmos w=2u l=2u ng=2 $ 2 cascode units
 
 * Replica sinks
 * Three-device stacks, which stay within 7 % from 0.2 to 0.8 V of V_DS. A cascode has no
@@ -282,53 +165,16 @@ xsinkb_middle sinkb_stack1 replica_gate sinkb_stack2 vss sg13_lv_nmos w=1.85u l=
 xsinkb_bottom sinkb_stack2 replica_gate vss vss sg13_lv_nmos w=1.85u l=10u ng=1 $ bottom of the stack
 
 * Replica source level
-* A bulk-driven amplifier compares the tap of the shift string with nf and shunts
-* replica_source to vss until they are equal, so that V_SW0 is the flat current times a copy
-* of the core string, 90 mV at every code. A follower's V_SG stacked above nf would leave the
-* tails no headroom at the top of the range.
-xlevel_source replica_source core_gate vdd vdd sg13_lv_pmos w=70u l=1u ng=14 $ 14 core fingers: the replicas, the PTAT sink and 250 nA for the shunt, which ran out cold at the top of the range with less
-xlevel_source_vbe replica_source vbe_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ one V_BE current, so the shunt carries a PTAT margin only
-xshift_replica shift_gate shift_gate replica_source nf sg13_lv_pmos w=20u l=10u ng=2 $ the amplifier pair's own gate net, at a replica's density
-xshift_gate_top shift_gate replica_gate shift_gate1 vss sg13_lv_nmos w=1.18u l=10u ng=1 $ 37.5 nA as the gm1 replica sink
-xshift_gate_middle shift_gate1 replica_gate shift_gate2 vss sg13_lv_nmos w=1.18u l=10u ng=1 $ middle of the stack
-xshift_gate_bottom shift_gate2 replica_gate vss vss sg13_lv_nmos w=1.18u l=10u ng=1 $ bottom of the stack
-xshift_tail shift_tail core_gate vdd vdd sg13_lv_pmos w=7.5u l=1u ng=2 $ 1.5 core fingers, 75 nA, the replica's density in both devices
-xshift_sense shift_mirror shift_gate shift_tail shift_sense sg13_lv_pmos w=20u l=10u ng=2 $ well on the string's tap
-xshift_reference shift_out shift_gate shift_tail nf sg13_lv_pmos w=20u l=10u ng=2 $ well on nf
-* Keep the load's V_GS near the shunt's, since a drain-voltage difference of 0.1 V moves an
-* lv NMOS mirror by about 5 %, an offset of 10 mV on a bulk-driven pair.
-xshift_load shift_mirror shift_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 $ V_GS 0.12 V at ff_hot, in saturation; 0.33 V at ss_cold
-xshift_load_out shift_out shift_mirror vss vss sg13_lv_nmos w=1u l=4u ng=1 $ matches the diode
-xshift_shunt replica_source shift_out vss vss sg13_lv_nmos w=1u l=6u ng=1 $ 200 to 470 nA, long so that its V_GS sits above the load's
-xshift_miller shift_out replica_source cap_cmim w=18u l=18u $ 0.5 pF Miller, the loop's dominant pole
-
-* Flat current through the shift string
-* Sink a third of the core current and 0.9 of the V_BE current from the string's far end.
-* The two were fitted on the bias bench, so that the drop to the sensed tap stays within 87
-* to 92 mV at tt from -40 to 85 C, both supplies and the whole input range.
-xflat_ptat_top shift_tap0 replica_gate flat_ptat1 vss sg13_lv_nmos w=6.25u l=10u ng=2 $ 0.2 uA, a third of the core current, fitted with the V_BE sink for a flat drop
-xflat_ptat_middle flat_ptat1 replica_gate flat_ptat2 vss sg13_lv_nmos w=6.25u l=10u ng=2 $ middle of the stack
-xflat_ptat_bottom flat_ptat2 replica_gate vss vss sg13_lv_nmos w=6.25u l=10u ng=2 $ bottom of the stack
-xflat_vbe_top shift_tap0 vbe_mirror flat_vbe1 vss sg13_lv_nmos w=9.0u l=10u ng=2 $ 0.9 of the V_BE current
-xflat_vbe_middle flat_vbe1 vbe_mirror flat_vbe2 vss sg13_lv_nmos w=9.0u l=10u ng=2 $ middle of the stack
-xflat_vbe_bottom flat_vbe2 vbe_mirror vss vss sg13_lv_nmos w=9.0u l=10u ng=2 $ bottom of the stack
-
-* V_BE reference
-* An NMOS-input amplifier holds the V_BE string's top at the V_EB of a pnpMPA run at two
-* core fingers. A follower cannot do it at ss_cold, where V_BE + V_GS exceeds the supply.
-xvbe_bias vbe_ref core_gate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ two core fingers, 100 nA
-xvbe_diode vss vss vbe_ref pnpMPA $ V_EB 0.68 V at 27 C, -1.8 mV/K; npn13G2, with or without self-heating, stopped the power-up transient on a too small time step
-xvbe_amp_tail vbe_amp_tail core_sink_gate vss vss sg13_lv_nmos w=0.5u l=5u ng=1 $ a tenth of the core sink, 60 nA
-xvbe_amp_reference vbe_gate vbe_ref vbe_amp_tail vss sg13_lv_nmos w=4u l=2u ng=1 $ gm/ID near 25 at 30 nA
-xvbe_amp_feedback vbe_amp_load vbe_top vbe_amp_tail vss sg13_lv_nmos w=4u l=2u ng=1 $ matches the reference side
-xvbe_amp_load vbe_amp_load vbe_amp_load vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 $ 1/16 of the pass device
-xvbe_amp_load_out vbe_gate vbe_amp_load vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 $ matches the diode
-xvbe_pass vbe_top vbe_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ 0.6 uA into the string at tt
-xvbe_miller vbe_gate vbe_top cap_cmim w=18u l=18u $ 0.5 pF splits the gate and string poles
-xvbe_copy vbe_mirror vbe_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ one V_BE current
-xvbe_mirror_top vbe_mirror vbe_mirror vbe_mirror1 vss sg13_lv_nmos w=10u l=10u ng=2 $ diode stack for the V_BE sinks
-xvbe_mirror_middle vbe_mirror1 vbe_mirror vbe_mirror2 vss sg13_lv_nmos w=10u l=10u ng=2 $ middle of the stack
-xvbe_mirror_bottom vbe_mirror2 vbe_mirror vss vss sg13_lv_nmos w=10u l=10u ng=2 $ bottom of the stack
+* The follower carries what the replicas leave of 300 nA, about 140 nA, so that the replica
+* sinks' drift with vgp moves V_SW0 by a few mV only. Its drain sits just below nf on an
+* NMOS follower: with the drain on vss, its 150 um of gate edge tunnelled 170 pA into nf
+* at ff_hot, a 0.27 mV offset once gm2 has to supply it.
+xlevel_source replica_source core_gate vdd vdd sg13_lv_pmos w=30u l=1u ng=6 $ six core fingers, 300 nA
+xlevel_follower follower_drain nf replica_source replica_source sg13_lv_pmos w=150u l=1u ng=15 $ V_SG 0.2 V at 1 nA/um, L 1u, table tt
+xlevel_shift vdd nf follower_drain vss sg13_lv_nmos w=1u l=2u ng=1 $ V_GS 0.15 to 0.25 V at 70 to 110 nA, 1 um of gate edge
+xlevel_drain1 follower_drain replica_gate level_drain1 vss sg13_lv_nmos w=5.6u l=10u ng=1 $ 175 nA and more, above the follower's current at every corner
+xlevel_drain2 level_drain1 replica_gate level_drain2 vss sg13_lv_nmos w=5.6u l=10u ng=1 $ middle of the stack
+xlevel_drain3 level_drain2 replica_gate vss vss sg13_lv_nmos w=5.6u l=10u ng=1 $ bottom of the stack
 
 * Replicas of the pairs
 xreplica1 vgp1 vgp1 replica_source nf sg13_lv_pmos w=20u l=10u ng=2 $ quarter of gm1's device, gm/ID 27 at V_SW 0.2 V
@@ -369,7 +215,7 @@ xlevel_pull5 level_stack4 vss level_stack5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $
 xlevel_pull6 level_stack5 vss level_stack6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull7 level_stack6 vss level_stack7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull8 level_stack7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ top of the stack
-xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ 16 nA, half the first sink, which lost to the stack at ss, 85 C, 1.08 V and the top code
+xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ 16 nA; 31 nA lost to the stack at ss, 85 C, 1.08 V and a high cutoff code
 xlevel_sink2 level_tail1 replica_gate level_tail2 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ middle of the stack
 xlevel_sink3 level_tail2 replica_gate vss vss sg13_lv_nmos w=0.5u l=10u ng=1 $ bottom of the stack
 xlevel_inverter_p supply_low supply_ok vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ long against crowbar current
@@ -410,10 +256,7 @@ cw_dac_cascode1 dac_cascode1 vss 2f
 cw_dac_gate dac_gate vss 2f
 cw_replica_gate replica_gate vss 3f
 cw_replica_source replica_source vss 5f
-cw_shift_out shift_out vss 2f
-cw_shift_sense shift_sense vss 3f
-cw_vbe_gate vbe_gate vss 2f
-cw_vbe_top vbe_top vss 5f
+cw_follower_drain follower_drain vss 3f
 cw_start start vss 2f
 cw_hold hold vss 3f
 cw_supply_ok supply_ok vss 2f

@@ -7,8 +7,6 @@ import pytest
 
 from heila import loopgain, measure, sim
 
-ROOT = sim.ROOT
-
 FREQ = np.logspace(1, 9, 321)
 
 
@@ -99,22 +97,3 @@ cb b 0 {cb}
     expected = gm / (1 / ra + 1j * omega * ca + 1 / rb + 1j * omega * cb)
     assert np.allclose(ratio, expected, rtol=1e-4)
     assert 20 * math.log10(abs(ratio[0])) == pytest.approx(20 * math.log10(gm / (1 / ra + 1 / rb)), abs=0.01)
-
-
-def test_bias_deck_breaks_each_reference_loop_at_its_gate(monkeypatch):
-    netlist = ROOT / "spice" / "heila_bias.spice"
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    text = netlist.read_text()
-    deck = loopgain.bias_deck("header.spice", text, "vbe")
-    assert "xvbe_pass vbe_top loop_load vdd vdd" in deck
-    assert "vshort_driver loop_driver vbe_gate 0" in deck
-    assert "driver load heila_bias_broken" in deck
-    deck = loopgain.bias_deck("header.spice", text, "shift")
-    assert "xshift_shunt replica_source loop_load vss vss" in deck
-    assert "vshort_driver loop_driver shift_out 0" in deck
-
-
-def test_break_of_a_missing_device_fails():
-    text = (ROOT / "spice" / "heila_bias.spice").read_text()
-    with pytest.raises(sim.SimulationError):
-        loopgain.break_cell(text, "heila_bias", "xnone", 2, "broken")

@@ -1,10 +1,10 @@
 Flat references do not converge reliably at ss_cold
 ===================================================
 
-The flat references of the commit "Build the flat V_SW0 and DAC references" work on their
-own benches. V_SW0 is the drop of a flat current (a third of the core current and 0.9 of
-the V_BE current) over a copy of the core string, held above nf by a bulk-driven shunt
-regulator, and the DAC current is 10 nA of the core current plus 1/40 of the V_BE current,
+The flat references of commit 60378ac work on their own benches, and the commit after it
+with this note takes them out of the macro again. V_SW0 is the drop of a flat current (a
+third of the core current and 0.9 of the V_BE current) over a copy of the core string, held
+above nf by a bulk-driven shunt regulator, and the DAC current is 10 nA of the core current plus 1/40 of the V_BE current,
 which an amplifier makes by holding a pnpMPA's V_EB across a twelvefold copy of the string.
 
 | figure | tt | ss_cold | ff_hot |

@@ -101,8 +101,7 @@ while level < 3
   let replica1_na = abs(@n.xbias.xreplica1.nsg13_lv_pmos[ids]) * 1e9
   let replica3_na = abs(@n.xbias.xreplica3.nsg13_lv_pmos[ids]) * 1e9
   let replicab_na = abs(@n.xbias.xreplicab.nsg13_lv_pmos[ids]) * 1e9
-  let shunt_na = abs(@n.xbias.xshift_shunt.nsg13_lv_nmos[ids]) * 1e9
-  let vbe_string_na = abs(@n.xbias.xvbe_pass.nsg13_lv_pmos[ids]) * 1e9
+  let follower_na = abs(@n.xbias.xlevel_follower.nsg13_lv_pmos[ids]) * 1e9
   echo "ib_gm1_na$tag = $&ib_gm1_na"
   echo "ib_gm2_na$tag = $&ib_gm2_na"
   echo "ib_gm3_na$tag = $&ib_gm3_na"
@@ -119,8 +118,7 @@ while level < 3
   echo "replica3_na$tag = $&replica3_na"
   echo "replicab_na$tag = $&replicab_na"
   let nf_current_pa = i(vnf) * 1e12
-  echo "shunt_na$tag = $&shunt_na"
-  echo "vbe_string_na$tag = $&vbe_string_na"
+  echo "follower_na$tag = $&follower_na"
   echo "nf_current_pa$tag = $&nf_current_pa"
   let level = level + 1
 end
