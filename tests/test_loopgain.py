@@ -97,3 +97,53 @@ cb b 0 {cb}
     expected = gm / (1 / ra + 1j * omega * ca + 1 / rb + 1j * omega * cb)
     assert np.allclose(ratio, expected, rtol=1e-4)
     assert 20 * math.log10(abs(ratio[0])) == pytest.approx(20 * math.log10(gm / (1 / ra + 1 / rb)), abs=0.01)
+
+
+FOLLOWER = """.subckt follower vdd vss in out
+xin mirror in source source sg13_lv_pmos w=20u l=1u ng=2
+xfb out out source source sg13_lv_pmos w=20u l=1u ng=2
+xnfb out out nsource vss sg13_lv_nmos w=10u l=1u ng=1
+xother mirror mirror vss vss sg13_lv_nmos w=4u l=2u ng=1
+.ends follower
+"""
+
+
+def test_break_cell_moves_every_named_gate_to_the_load():
+    broken = loopgain.break_cell(FOLLOWER, "follower", ("xfb", "xnfb"), 2, "follower_broken")
+    lines = broken.splitlines()
+    assert lines[0] == ".subckt follower_broken vdd vss in out loop_driver loop_load"
+    assert "xfb out loop_load source source sg13_lv_pmos w=20u l=1u ng=2" in lines
+    assert "xnfb out loop_load nsource vss sg13_lv_nmos w=10u l=1u ng=1" in lines
+    assert "xin mirror in source source sg13_lv_pmos w=20u l=1u ng=2" in lines
+    assert "vshort_driver loop_driver out 0" in lines
+
+
+def test_break_cell_one_name_still_works():
+    broken = loopgain.break_cell(FOLLOWER, "follower", "xin", 2, "follower_broken")
+    assert "xin mirror loop_load source source sg13_lv_pmos w=20u l=1u ng=2" in broken
+    assert "vshort_driver loop_driver in 0" in broken
+
+
+@pytest.mark.parametrize("devices", [("xfb", "xin"), ("xfb", "xmissing"), ("xmissing",)])
+def test_break_cell_split_or_missing_devices_fail(devices):
+    with pytest.raises(sim.SimulationError):
+        loopgain.break_cell(FOLLOWER, "follower", devices, 2, "follower_broken")
+
+
+def test_break_cell_missing_cell_fails():
+    with pytest.raises(sim.SimulationError):
+        loopgain.break_cell(FOLLOWER, "nocell", ("xfb",), 2, "follower_broken")
+
+
+def test_hold_terminal_ties_the_inputs_to_a_held_net():
+    broken = loopgain.break_cell(FOLLOWER, "follower", ("xfb", "xnfb"), 2, "follower_broken")
+    held = loopgain.hold_terminal(broken, ("xin",), 2, 0.4567)
+    lines = held.splitlines()
+    assert "xin mirror loop_reference source source sg13_lv_pmos w=20u l=1u ng=2" in lines
+    assert lines.index("vreference loop_reference 0 0.4567") == lines.index(".ends follower_broken") - 1
+
+
+def test_hold_terminal_missing_device_fails():
+    broken = loopgain.break_cell(FOLLOWER, "follower", ("xfb",), 2, "follower_broken")
+    with pytest.raises(sim.SimulationError):
+        loopgain.hold_terminal(broken, ("xmissing",), 2, 0.5)
