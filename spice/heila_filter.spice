@@ -67,7 +67,10 @@ xpd_copy pd_ref ib_gm1 vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ 25 nA reference
 xpd_diode pd_ref pd_ref vss vss sg13_lv_nmos w=5u l=5u ng=1 $ 25 nA
 xpd_sink pd_trip pd_ref vss vss sg13_lv_nmos w=2.5u l=5u ng=1 $ 12.5 nA, half the tail, so the trip node swings to a rail
 xpd_pullp vgp1p pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ microamps once tripped, long so that it leaks little hot
-xpd_pulln vgp1n pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ the nf side's gate alike
+* Pull the nf side at the driver's output, not at vgp1n. Pulled at vgp1n, the 10 pF bypass
+* kicked the driver and the gates' recovery held the pair tripped, so out stayed 90 mV off
+* after a falling step.
+xpd_pulln gate_drive pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ outruns the driver's 2 uA, so the nf side's gate follows through its bypass
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
