@@ -71,6 +71,9 @@ xpd_pullp vgp1p pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ microamps once tri
 * kicked the driver and the gates' recovery held the pair tripped, so out stayed 90 mV off
 * after a falling step.
 xpd_pulln gate_drive pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ outruns the driver's 2 uA, so the nf side's gate follows through its bypass
+* Hold a copy of xpd_pullp off on vgp1n, so that both gates' feeds carry the same leakage.
+* Without it, xpd_pullp's leakage alone dropped vgp1p 2 mV below vgp1n at ff_hot.
+xpd_balance vgp1n vss vss vss sg13_lv_nmos w=1u l=2u ng=1 $ matches xpd_pullp
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
