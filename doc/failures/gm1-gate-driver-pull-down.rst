@@ -11,4 +11,5 @@ nf and the pull-down's pair stayed near its trip point from 500 us on.
 
 The nf-side pull-down now pulls the driver's output, which outruns the driver's 2 uA, and
 vgp1n follows through its bypass. The in-side gate is still pulled directly behind its
-feed. At tt out then settles to 0.2997 V by 550 us, as before the driver.
+feed. At tt out then settles to 0.2997 V by 550 us, as before the driver. The falling
+step settles in 234, 322 and 227 us at tt, ss_cold and ff_hot.

@@ -13,6 +13,12 @@ A 120 kOhm feed on the in-side gate cut the difference to 0.51 mV and the floor 
 
 Each gate now has its own 490 kOhm feed from the driver's output again, so both drop
 alike, and a 10 pF MIM capacitor across the nf-side feed holds vgp1n to the driver above
-about 30 kHz. The gates now differ by less than 0.1 uV at tt, ss_cold and ff_hot, and the
-floor is -56.0 dB at ff_hot. A 5 pF bypass gave -54.2 dB and halving the driver's current
-gave -53.7 dB, so both were kept at the larger value.
+about 30 kHz. A 5 pF bypass gave -54.2 dB and halving the driver's current gave -53.7 dB,
+so both were kept at the larger value.
+
+The feeds also carry the gate pull-down's leakage. Once the nf side's pull-down moved to
+the driver's output (see the note on the gate pull-down), the in-side pull-down's leakage
+alone left vgp1p 2.0 mV below vgp1n at ff_hot. An off copy of it on vgp1n balances the two
+feeds. The gates now differ by 8.7 uV at tt, 0.03 uV at ss_cold and 125 uV at ff_hot,
+where the pull-down's gate sits a few mV above the copy's, and the floor is -60.5, -66.4
+and -55.7 dB.

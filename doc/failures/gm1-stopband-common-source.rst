@@ -80,10 +80,11 @@ share the output. Its one pole is on the gate nets.
 
 | corner | largest gain from 200 kHz before | after | untrimmed cutoff before | after |
 |---|---|---|---|---|
-| tt | -50.7 dB | -60.7 dB | 10.09 kHz | 10.29 kHz |
-| ss_cold | -57.7 dB | -66.7 dB | 7.98 kHz | 7.81 kHz |
-| ff_hot | -42.9 dB | -56.0 dB | 12.28 kHz | 13.05 kHz |
+| tt | -50.7 dB | -60.5 dB | 10.09 kHz | 10.30 kHz |
+| ss_cold | -57.7 dB | -66.4 dB | 7.98 kHz | 7.80 kHz |
+| ff_hot | -42.9 dB | -55.7 dB | 12.28 kHz | 13.25 kHz |
 
-The figures are from the ``ac`` bench (mid codes, schematic). The driver adds 4.7 uA at tt.
-Its DC gain of about 34 dB leaves the gates within about 6 mV of vgp1 over the input range,
-the same for both gates.
+The figures are from the ``ac`` bench (mid codes, schematic). The driver adds 4.6 uA at tt
+and 6.6 uA at ff_hot. Its DC loop gain of 22 to 33 dB leaves both gates within about 6 mV
+of vgp1 over the input range at tt, and its loop crosses at 1.3 to 3.2 MHz with 78 to 85
+degrees of margin at every corner and input level (``gateloop`` bench).
