@@ -17,9 +17,10 @@ xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF, with the 1.75 pF well a 105 kHz
 * Feed each of gm1's two gates through a resistor of its own from a low-impedance copy of vgp1,
 * and bypass the nf-side resistor with a capacitor. The in well's gate-bulk charge then meets
 * two RC sections before the nf well, and the nf-side gate sits on the copy above 30 kHz, where
-* the replica's own 1 MOhm passed the charge on to nf. Both resistors carry only their gate's
-* tunnelling current, so the gates keep the copy's DC within microvolts. Driving the nf-side
-* gate with no resistor left a 2 mV gate difference at ff_hot, about 6 mV of offset.
+* the replica's own 1 MOhm passed the charge on to nf. Both resistors carry their gate's
+* tunnelling current and a pull-down's leakage alike, so the two gates keep one DC level.
+* Driving the nf-side gate with no resistor left a 2 mV gate difference at ff_hot, about
+* 6 mV of offset.
 xrgate1p gate_drive vgp1p vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 15 uV more noise than one shared net; 250 kOhm raised the 5 kHz gain 0.29 dB at tt
 xrgate1n gate_drive vgp1n vss rhigh w=0.5u l=150u b=0 $ matches xrgate1p, so both gates drop alike
 xcbypass1n gate_drive vgp1n cap_cmim w=81.6u l=81.6u $ 10 pF, 80 kOhm at 200 kHz; 5 pF left the floor 1.8 dB higher at ff_hot
@@ -35,7 +36,7 @@ xdrive_ndiode drive_ngate drive_ngate vss vss sg13_lv_nmos w=2u l=5u ng=1 $ 250 
 xdrive_ntail drive_nsource drive_ngate vss vss sg13_lv_nmos w=16u l=5u ng=8 $ eight diodes, 2 uA
 
 * gm1 gate driver, PMOS pair with NMOS mirror
-xdrive_pin drive_pmirror vgp1 drive_psource drive_psource sg13_lv_pmos w=60u l=3u ng=6 $ 17 nA/um, weak inversion, L 3u for a loop gain near 34 dB, own well on the source
+xdrive_pin drive_pmirror vgp1 drive_psource drive_psource sg13_lv_pmos w=60u l=3u ng=6 $ 17 nA/um, weak inversion, L 3u for 22 to 33 dB of loop gain, own well on the source
 xdrive_pfb gate_drive gate_drive drive_psource drive_psource sg13_lv_pmos w=60u l=3u ng=6 $ matches xdrive_pin
 xdrive_pdiode drive_pmirror drive_pmirror vss vss sg13_lv_nmos w=8u l=4u ng=1 $ 1 uA, mirror pole well above the 3 MHz crossing
 xdrive_pload gate_drive drive_pmirror vss vss sg13_lv_nmos w=8u l=4u ng=1 $ matches xdrive_pdiode
