@@ -42,7 +42,6 @@ gmid: setup build/gmid/tt.csv
 netlists:
 	$(PYTHON) spice/gen_heila_gm.py
 	$(PYTHON) spice/gen_heila_dac.py
-	$(PYTHON) spice/gen_heila_bias.py
 
 # drawn core, its two kit rules and its pictures
 layout: setup
