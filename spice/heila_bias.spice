@@ -10,90 +10,22 @@ xcore_sink core_sink_gate core_sink_gate vss vss sg13_lv_nmos w=5u l=5u ng=1 $ g
 xcore_mirror_cascode core_gate core_cascode core_mirror vss sg13_lv_nmos w=4u l=1u ng=1 $ gives both sinks one V_DS
 xcore_mirror core_mirror core_sink_gate vss vss sg13_lv_nmos w=5u l=5u ng=1 $ matches the diode sink
 
-* Cutoff string, typed out by gen_heila_bias.py
-* The four pins select one of 16 taps. The segments grow by the step, so every code moves
-* the core current by the same 4.2 % and the sixteen span 1.85. A binary series string
-* cannot have both, as its largest step is its smallest segment over the fixed part.
-xcore_fixed1 core_source core_fixed_joint1 vss rppd w=1u l=137.67u b=0 $ 70.88 kOhm, the string at code 15 less the switches
-xcore_fixed2 core_fixed_joint1 core_tap15 vss rppd w=1u l=137.67u b=0 $ next piece
-xcore_segment14 core_tap15 core_tap14 vss rppd w=1u l=11.47u b=0 $ 3.02 kOhm, 4.2 % of the string at code 15
-xcore_segment13 core_tap14 core_tap13 vss rppd w=1u l=11.96u b=0 $ 3.14 kOhm, 4.2 % of the string at code 14
-xcore_segment12 core_tap13 core_tap12 vss rppd w=1u l=12.48u b=0 $ 3.28 kOhm, 4.2 % of the string at code 13
-xcore_segment11 core_tap12 core_tap11 vss rppd w=1u l=13.01u b=0 $ 3.41 kOhm, 4.2 % of the string at code 12
-xcore_segment10 core_tap11 core_tap10 vss rppd w=1u l=13.57u b=0 $ 3.56 kOhm, 4.2 % of the string at code 11
-xcore_segment9 core_tap10 core_tap9 vss rppd w=1u l=14.15u b=0 $ 3.71 kOhm, 4.2 % of the string at code 10
-xcore_segment8 core_tap9 core_tap8 vss rppd w=1u l=14.76u b=0 $ 3.86 kOhm, 4.2 % of the string at code 9
-xcore_segment7 core_tap8 core_tap7 vss rppd w=1u l=15.39u b=0 $ 4.02 kOhm, 4.2 % of the string at code 8
-xcore_segment6 core_tap7 core_tap6 vss rppd w=1u l=16.05u b=0 $ 4.19 kOhm, 4.2 % of the string at code 7
-xcore_segment5 core_tap6 core_tap5 vss rppd w=1u l=16.73u b=0 $ 4.37 kOhm, 4.2 % of the string at code 6
-xcore_segment4 core_tap5 core_tap4 vss rppd w=1u l=17.45u b=0 $ 4.55 kOhm, 4.2 % of the string at code 5
-xcore_segment3 core_tap4 core_tap3 vss rppd w=1u l=18.19u b=0 $ 4.74 kOhm, 4.2 % of the string at code 4
-xcore_segment2 core_tap3 core_tap2 vss rppd w=1u l=18.97u b=0 $ 4.94 kOhm, 4.2 % of the string at code 3
-xcore_segment1 core_tap2 core_tap1 vss rppd w=1u l=19.77u b=0 $ 5.15 kOhm, 4.2 % of the string at code 2
-xcore_segment0 core_tap1 core_tap0 vss rppd w=1u l=20.62u b=0 $ 5.37 kOhm, 4.2 % of the string at code 1
-* Select the tap from vdd, where every switch has the whole supply as V_SG.
-xcore_switch0_0 core_mux1_0 fc0 core_tap0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_1 core_mux1_0 fc0_bar core_tap1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_2 core_mux1_1 fc0 core_tap2 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_3 core_mux1_1 fc0_bar core_tap3 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_4 core_mux1_2 fc0 core_tap4 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_5 core_mux1_2 fc0_bar core_tap5 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_6 core_mux1_3 fc0 core_tap6 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_7 core_mux1_3 fc0_bar core_tap7 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_8 core_mux1_4 fc0 core_tap8 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_9 core_mux1_4 fc0_bar core_tap9 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_10 core_mux1_5 fc0 core_tap10 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_11 core_mux1_5 fc0_bar core_tap11 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_12 core_mux1_6 fc0 core_tap12 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_13 core_mux1_6 fc0_bar core_tap13 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_14 core_mux1_7 fc0 core_tap14 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch0_15 core_mux1_7 fc0_bar core_tap15 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_0 core_mux2_0 fc1 core_mux1_0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_1 core_mux2_0 fc1_bar core_mux1_1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_2 core_mux2_1 fc1 core_mux1_2 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_3 core_mux2_1 fc1_bar core_mux1_3 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_4 core_mux2_2 fc1 core_mux1_4 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_5 core_mux2_2 fc1_bar core_mux1_5 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_6 core_mux2_3 fc1 core_mux1_6 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch1_7 core_mux2_3 fc1_bar core_mux1_7 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch2_0 core_mux3_0 fc2 core_mux2_0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch2_1 core_mux3_0 fc2_bar core_mux2_1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch2_2 core_mux3_1 fc2 core_mux2_2 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch2_3 core_mux3_1 fc2_bar core_mux2_3 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch3_0 vdd fc3 core_mux3_0 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-xcore_switch3_1 vdd fc3_bar core_mux3_1 vdd sg13_lv_pmos w=10u l=0.15u ng=2 $ R_on 240 Ohm at tt, four in series 1 %
-* wire load estimate of the taps and the selector
-cw_core_tap0 core_tap0 vss 1f
-cw_core_tap1 core_tap1 vss 1f
-cw_core_tap2 core_tap2 vss 1f
-cw_core_tap3 core_tap3 vss 1f
-cw_core_tap4 core_tap4 vss 1f
-cw_core_tap5 core_tap5 vss 1f
-cw_core_tap6 core_tap6 vss 1f
-cw_core_tap7 core_tap7 vss 1f
-cw_core_tap8 core_tap8 vss 1f
-cw_core_tap9 core_tap9 vss 1f
-cw_core_tap10 core_tap10 vss 1f
-cw_core_tap11 core_tap11 vss 1f
-cw_core_tap12 core_tap12 vss 1f
-cw_core_tap13 core_tap13 vss 1f
-cw_core_tap14 core_tap14 vss 1f
-cw_core_tap15 core_tap15 vss 1f
-cw_core_mux1_0 core_mux1_0 vss 2f
-cw_core_mux1_1 core_mux1_1 vss 2f
-cw_core_mux1_2 core_mux1_2 vss 2f
-cw_core_mux1_3 core_mux1_3 vss 2f
-cw_core_mux1_4 core_mux1_4 vss 2f
-cw_core_mux1_5 core_mux1_5 vss 2f
-cw_core_mux1_6 core_mux1_6 vss 2f
-cw_core_mux1_7 core_mux1_7 vss 2f
-cw_core_mux2_0 core_mux2_0 vss 2f
-cw_core_mux2_1 core_mux2_1 vss 2f
-cw_core_mux2_2 core_mux2_2 vss 2f
-cw_core_mux2_3 core_mux2_3 vss 2f
-cw_core_mux3_0 core_mux3_0 vss 2f
-cw_core_mux3_1 core_mux3_1 vss 2f
-* End of the cutoff string
+* Trim resistor
+* Switch widths halve as the segments double, so each R_on is 4 % of its segment and the
+* shorted segments keep their binary weight. Segment i is 2^i x 2.76 kOhm x 1.041.
+xsegment3 vdd trim3 vss rppd w=1u l=89.18u b=0 $ 22.98 kOhm
+xsegment2 trim3 trim2 vss rppd w=1u l=44.45u b=0 $ 11.49 kOhm
+xsegment1 trim2 trim1 vss rppd w=1u l=22.09u b=0 $ 5.74 kOhm
+xsegment0 trim1 trim0 vss rppd w=1u l=10.93u b=0 $ 2.88 kOhm, 2.4 to 3.7 % of current per code
+xfixed1 trim0 fixed1 vss rppd w=1u l=72.43u b=0 $ 18.68 kOhm, one of four
+xfixed2 fixed1 fixed2 vss rppd w=1u l=72.43u b=0 $ 18.68 kOhm
+xfixed3 fixed2 fixed3 vss rppd w=1u l=72.43u b=0 $ 18.68 kOhm
+xfixed4 fixed3 core_source vss rppd w=1u l=72.43u b=0 $ 18.68 kOhm
+* Put the switches at the vdd end, where V_SG is the whole supply.
+xswitch3 vdd fc3_bar trim3 vdd sg13_lv_pmos w=2.5u l=0.15u ng=1 $ R_on 950 Ohm at tt
+xswitch2 trim3 fc2_bar trim2 vdd sg13_lv_pmos w=5u l=0.15u ng=1 $ R_on 475 Ohm at tt
+xswitch1 trim2 fc1_bar trim1 vdd sg13_lv_pmos w=10u l=0.15u ng=1 $ R_on 238 Ohm at tt
+xswitch0 trim1 fc0_bar trim0 vdd sg13_lv_pmos w=20u l=0.15u ng=2 $ R_on 119 Ohm at tt
 
 * Trim code complements
 xinverter3_p fc3_bar fc3 vdd vdd sg13_lv_pmos w=0.3u l=0.15u ng=1 $ minimum inverter
@@ -215,9 +147,9 @@ xlevel_pull5 level_stack4 vss level_stack5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $
 xlevel_pull6 level_stack5 vss level_stack6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull7 level_stack6 vss level_stack7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull8 level_stack7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ top of the stack
-xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ 16 nA; 31 nA lost to the stack at ss, 85 C, 1.08 V and a high cutoff code
-xlevel_sink2 level_tail1 replica_gate level_tail2 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ middle of the stack
-xlevel_sink3 level_tail2 replica_gate vss vss sg13_lv_nmos w=0.5u l=10u ng=1 $ bottom of the stack
+xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=1u l=10u ng=1 $ 31 nA, low DIBL as a replica sink stack
+xlevel_sink2 level_tail1 replica_gate level_tail2 vss sg13_lv_nmos w=1u l=10u ng=1 $ middle of the stack
+xlevel_sink3 level_tail2 replica_gate vss vss sg13_lv_nmos w=1u l=10u ng=1 $ bottom of the stack
 xlevel_inverter_p supply_low supply_ok vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ long against crowbar current
 xlevel_inverter_n supply_low supply_ok vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ long against crowbar current
 

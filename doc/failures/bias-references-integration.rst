@@ -18,18 +18,8 @@ In the whole filter, with the resized gm cells and buffer, it fails in two ways:
   through source stepping at ss_cold. The 16-tap decoder alone, with the old references,
   fails the same way.
 
-The 16-tap decoder is now in the macro, built as a tree of PMOS switches from vdd driven by
-the pins and their inverters, so it adds no logic net. With the old references it runs
-the whole trim and gives every offset and cutoff value at tt, ss_cold and ff_hot (codes
-8, 12 and 3). The earlier decoder's failure is therefore not in the tap string itself.
-
-The macro keeps the V_SG follower and the PTAT DAC current. A third revision of the
-references, with a bulk-driven shunt regulator for V_SW0 and an amplifier that holds a
-pnpMPA's V_EB across a twelvefold copy of the string, works on the bias bench and through
-one offset run at ss_cold, but its whole-filter power-up at ss_cold still ends with gm1's
-and gm3's cascode amplifiers recovering at 300 us. The cause is in the gm cell: its sink
-bias takes about 90 us to charge the sink stacks, the fold nodes rise meanwhile and the
-cascode amplifiers cut off, and with V_SW0 at 90 mV instead of 310 mV the common sources
-have further to fall when they recover. A start-up current into the gm cell's vbn would
-remove it. The rows that the references were made for (offset_drift, offset_tracking,
-cutoff_high at ss_cold, startup_junction at ss_cold) stay open in ``signoff/pending``.
+The macro keeps the V_SG follower, the PTAT DAC current and the binary cutoff switches
+until the power-up settles in its own time at ss_cold and the tester can reach a new
+cutoff code, for example through a short transient from the last solution. The rows that
+the revision was made for (offset_drift, offset_tracking, cutoff_high, cutoff_trim_found,
+startup_junction at ss_cold) stay open in ``signoff/pending``.

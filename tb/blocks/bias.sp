@@ -47,9 +47,6 @@ let levels = vector(3)
 let level = 0
 let code = 0
 let case = 0
-let vsw0_at = vector(18)
-let dac_at = vector(6)
-let point = 0
 
 op
 let keep[0] = v(vdd)
@@ -251,41 +248,5 @@ while case < 3
   echo "supply_peak_ua$tag = $&supply_peak_ua"
   let case = case + 1
 end
-* Sweep temperature and supply at the middle code, last, since it leaves the temperature
-* moved. Print the replica source level over the whole input range and the DAC current's
-* change from 27 C at each supply.
-alterparam tramp = 1u
-foreach celsius -40 27 85
-  foreach supply 1.08 1.32
-    alterparam vdd = $supply
-    foreach level 0.3 0.6 0
-      let vlevel = $level
-      if $level eq 0
-        let vlevel = $supply - 0.3
-      end
-      alterparam vnf = $&vlevel
-      reset
-      option temp=$celsius
-      op
-      let vsw0_at[point] = v(xbias.replica_source) - v(nf)
-      if $level eq 0.6
-        let dac_at[floor(point / 3)] = i(vmdac)
-      end
-      let point = point + 1
-    end
-  end
-end
-let vsw0_min_mv = vecmin(vsw0_at) * 1000
-let vsw0_max_mv = vecmax(vsw0_at) * 1000
-let dac_cold_low_pct = (dac_at[0] / dac_at[2] - 1) * 100
-let dac_cold_high_pct = (dac_at[1] / dac_at[3] - 1) * 100
-let dac_hot_low_pct = (dac_at[4] / dac_at[2] - 1) * 100
-let dac_hot_high_pct = (dac_at[5] / dac_at[3] - 1) * 100
-echo "vsw0_min_mv = $&vsw0_min_mv"
-echo "vsw0_max_mv = $&vsw0_max_mv"
-echo "dac_cold_low_pct = $&dac_cold_low_pct"
-echo "dac_cold_high_pct = $&dac_cold_high_pct"
-echo "dac_hot_low_pct = $&dac_hot_low_pct"
-echo "dac_hot_high_pct = $&dac_hot_high_pct"
 .endc
 .end
