@@ -222,10 +222,10 @@ with its best figure.
      - tt, mid codes: a -40 dB floor from 100 to 300 kHz, where the integrators alone
        give about -47 dB.
      - hides poor rejection of the converter's ripple
-     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone, from
-       a unity-gain copy of the gm1 replica node, with the nf-side feed bypassed by 10 pF
-       (``doc/failures/gm1-stopband-common-source.rst``). The floor from the replica
-       node and gm1's common source into the nf-side gate is cut to -56 dB at ff_hot.
+     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone. At
+       ff_hot a floor of -42.8 dB remains, through the gm1 replica node and gm1's common
+       source into the nf-side gate (``doc/failures/gm1-stopband-common-source.rst``),
+       and is not cut yet.
      - ``ac`` bench, project row stopband (at most -50 dB from 200 kHz to 10 MHz), and the
        plot with the specification's mask.
    * - R20

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heila import measure, sim, tester
+from heila import measure, sim
 
 # One ngspice run injects a voltage and a current in turn at the break, in series with the
 # driven gate and into it, which gives the true return ratio whatever the two sides'
@@ -64,37 +64,23 @@ def phase_margin(freq, ratio):
 LOOPS = {
     "cascodea": ("heila_gm", "xcascodea", 2),
     "cascodeb": ("heila_gm", "xcascodeb", 2),
-    "gatedrive": ("heila_filter", ("xdrive_pfb", "xdrive_nfb"), 2),
 }
-
-# The gate driver's inputs follow nf through the replica, which closes a second, slow loop
-# through the filter. Hold them at their operating point, so that the bench reads the
-# driver's own loop on its gate nets.
-DRIVE_INPUTS = (("xdrive_pin", "xdrive_nin"), 2, "xdut.vgp1")
 
 
 def break_cell(netlist, cell, device, terminal, name):
-    """A copy of a cell with one device terminal brought out as two ports, driver and load.
-
-    device is one name or a tuple of names whose terminals share one net, all moved to the load.
-    """
+    """A copy of a cell with one device terminal brought out as two ports, driver and load."""
     match = re.search(rf"^\.subckt {cell} ([^\n]*)\n(.*?)^\.ends", netlist, re.M | re.S | re.I)
     if not match:
         raise sim.SimulationError(f"no subcircuit {cell} in the netlist")
     ports, body = match.group(1).split(), match.group(2)
     lines = body.splitlines()
-    drivers = set()
-    for each in (device,) if isinstance(device, str) else device:
-        found = [k for k, line in enumerate(lines) if line.split()[:1] == [each]]
-        if len(found) != 1:
-            raise sim.SimulationError(f"{cell} holds {len(found)} devices named {each}")
-        tokens = lines[found[0]].split()
-        drivers.add(tokens[terminal])
-        tokens[terminal] = "loop_load"
-        lines[found[0]] = " ".join(tokens)
-    if len(drivers) != 1:
-        raise sim.SimulationError(f"the broken terminals of {cell} sit on {len(drivers)} nets")
-    driver = drivers.pop()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(found) != 1:
+        raise sim.SimulationError(f"{cell} holds {len(found)} devices named {device}")
+    tokens = lines[found[0]].split()
+    driver = tokens[terminal]
+    tokens[terminal] = "loop_load"
+    lines[found[0]] = " ".join(tokens)
     return (f".subckt {name} {' '.join(ports)} loop_driver loop_load\n" + "\n".join(lines) + "\n"
             + f"vshort_driver loop_driver {driver} 0\n.ends {name}\n")
 
@@ -164,53 +150,6 @@ def bench_net(port):
     return GM_NETS[port]
 
 
-def hold_terminal(subckt, devices, terminal, volts):
-    """Move one terminal of each device to a net held at a DC level inside the subcircuit."""
-    lines = subckt.splitlines()
-    for device in devices:
-        found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
-        if len(found) != 1:
-            raise sim.SimulationError(f"the broken cell holds {len(found)} devices named {device}")
-        tokens = lines[found[0]].split()
-        tokens[terminal] = "loop_reference"
-        lines[found[0]] = " ".join(tokens)
-    ends = [k for k, line in enumerate(lines) if line.startswith(".ends")]
-    if len(ends) != 1:
-        raise sim.SimulationError("the broken cell has no single .ends")
-    lines.insert(ends[0], f"vreference loop_reference 0 {volts:.6g}")
-    return "\n".join(lines) + "\n"
-
-
-def gate_drive_deck(header, netlist, state):
-    """The whole macro at a powered-up state, gm1's gate driver broken at its feedback gates."""
-    cell, devices, terminal = LOOPS["gatedrive"]
-    text = (sim.ROOT / "spice" / "heila_filter.spice").read_text()
-    broken = break_cell(text, cell, devices, terminal, "heila_filter_broken")
-    inputs, input_terminal, input_net = DRIVE_INPUTS
-    levels = tester.read_state(Path(state).read_text())
-    if input_net not in levels:
-        raise sim.SimulationError(f"the saved state holds no {input_net}")
-    broken = hold_terminal(broken, inputs, input_terminal, levels[input_net])
-    codes = (sim.ROOT / "tb" / "common" / "macro.inc").read_text().partition("\n.param")[2]
-    return f"""gm1 gate driver loop gain
-.include {header}
-.include {netlist}
-{broken}
-.option method=gear reltol=1e-5
-.param{codes}
-vsrc src 0 dc {{vin}}
-vvdd vdd 0 {{vdd}}
-
-* macro between its source and the ADC, with the driver's real load
-rsrc src in 10k
-xdut vdd 0 in out fc3 fc2 fc1 fc0 os5 os4 os3 os2 os1 os0 driver load heila_filter_broken
-radc out adc 500
-xcadc adc 0 cap_cmim w=36.5u l=36.5u
-{sim.state_lines(Path(state).read_text())}
-{injection('driver', 'load')}.end
-"""
-
-
 def netlist_path():
     return Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
@@ -248,51 +187,17 @@ def loop_bench(folder, loop):
     return margin
 
 
-def gate_drive_bench(folder, level, in_volts):
-    """Loop gain of gm1's gate driver with in at one level of the input range."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist):
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    print(f"gate driver: power-up with in at {in_volts:.3g} V", flush=True)
-    state = tester.power_up(header, netlist, folder / "powerup", in_volts)
-    deck = gate_drive_deck(header, netlist, state).replace("{vin}", f"{in_volts:.6g}")
-    log = sim.run(deck, folder, "gatedrive")
-    if not sim.converged(log):
-        raise sim.SimulationError("operating point did not converge from the power-up state")
-    freq, driver, load, probe = read_runs(folder)
-    ratio = return_ratio(driver, load, probe)
-    crossing, margin = phase_margin(freq, ratio)
-    print(f"drive_dc_gain_db_{level} = {20 * math.log10(abs(ratio[0])):.2f}")
-    print(f"drive_unity_hz_{level} = {crossing:.5g}")
-    print(f"drive_pm_deg_{level} = {margin:.2f}")
-    return margin
-
-
-def supply():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as exc:
-        raise SystemExit("SIGNOFF_VDD is not set") from exc
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", choices=["gm", "drive"])
+    parser.add_argument("cell", choices=["gm"])
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loopgain"))
     try:
-        if args.cell == "gm":
-            margins = [loop_bench(folder / loop, loop) for loop in ("cascodea", "cascodeb")]
-            print(f"cascode_pm_deg = {min(margins):.2f}")
-        else:
-            vdd = supply()
-            levels = {"low": 0.3, "mid": 0.6, "high": vdd - 0.3}
-            margins = [gate_drive_bench(folder / level, level, volts) for level, volts in levels.items()]
-            print(f"drive_pm_deg = {min(margins):.2f}")
+        margins = [loop_bench(folder / loop, loop) for loop in ("cascodea", "cascodeb")]
     except (measure.MeasureError, sim.SimulationError) as error:
         print(f"loopgain {args.cell}: {error}", file=sys.stderr)
         return 1
+    print(f"cascode_pm_deg = {min(margins):.2f}")
     return 0
 
 

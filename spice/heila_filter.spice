@@ -14,38 +14,14 @@ xrpre in inw vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 9 uV of noise in the band
 xcpre inw vss cap_cmim w=29.5u l=29.5u $ 1.3 pF, with the 1.75 pF well a 105 kHz pole
 
 * gm1's gate nets
-* Feed each of gm1's two gates through a resistor of its own from a low-impedance copy of vgp1,
-* and bypass the nf-side resistor with a capacitor. The in well's gate-bulk charge then meets
-* two RC sections before the nf well, and the nf-side gate sits on the copy above 30 kHz, where
-* the replica's own 1 MOhm passed the charge on to nf. Both resistors carry their gate's
-* tunnelling current and a pull-down's leakage alike, so the two gates keep one DC level.
-* Driving the nf-side gate with no resistor left a 2 mV gate difference at ff_hot, about
-* 6 mV of offset.
-xrgate1p gate_drive vgp1p vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 15 uV more noise than one shared net; 250 kOhm raised the 5 kHz gain 0.29 dB at tt
-xrgate1n gate_drive vgp1n vss rhigh w=0.5u l=150u b=0 $ matches xrgate1p, so both gates drop alike
-xcbypass1n gate_drive vgp1n cap_cmim w=81.6u l=81.6u $ 10 pF, 80 kOhm at 200 kHz; 5 pF left the floor 1.8 dB higher at ff_hot
+* Feed gm1's two gates from vgp1 through a resistor each and decouple each gate alone. The
+* in well's gate-bulk charge then meets two RC sections before the nf well, where one shared
+* net passed it straight on. The resistors carry only the gates' tunnelling current, and
+* the two are equal, so the gates keep the replica's DC.
+xrgate1p vgp1 vgp1p vss rhigh w=0.5u l=150u b=0 $ 490 kOhm, 15 uV more noise than one shared net; 250 kOhm raised the 5 kHz gain 0.29 dB at tt
+xrgate1n vgp1 vgp1n vss rhigh w=0.5u l=150u b=0 $ matches xrgate1p, so both gates drop alike
 xcgate1p vgp1p vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
 xcgate1n vgp1n vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
-
-* gm1 gate driver bias
-* vgp1 spans 0.2 V (ff_hot, in at 0.3 V) to 0.34 V below vdd (ss_cold, in at vdd - 0.3 V),
-* so an NMOS and a PMOS pair share the output, each dropping out at its own end of the range.
-xdrive_ptail drive_psource ib_buf vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ eight buffer references, 2 uA; 1 uA left the floor 2.3 dB higher at ff_hot
-xdrive_ncopy drive_ngate ib_buf vdd vdd sg13_lv_pmos w=10u l=5u ng=1 $ one buffer reference, 250 nA
-xdrive_ndiode drive_ngate drive_ngate vss vss sg13_lv_nmos w=2u l=5u ng=1 $ 250 nA, long for the 8:1 copy
-xdrive_ntail drive_nsource drive_ngate vss vss sg13_lv_nmos w=16u l=5u ng=8 $ eight diodes, 2 uA
-
-* gm1 gate driver, PMOS pair with NMOS mirror
-xdrive_pin drive_pmirror vgp1 drive_psource drive_psource sg13_lv_pmos w=60u l=3u ng=6 $ 17 nA/um, weak inversion, L 3u for 22 to 33 dB of loop gain, own well on the source
-xdrive_pfb gate_drive gate_drive drive_psource drive_psource sg13_lv_pmos w=60u l=3u ng=6 $ matches xdrive_pin
-xdrive_pdiode drive_pmirror drive_pmirror vss vss sg13_lv_nmos w=8u l=4u ng=1 $ 1 uA, mirror pole well above the 3 MHz crossing
-xdrive_pload gate_drive drive_pmirror vss vss sg13_lv_nmos w=8u l=4u ng=1 $ matches xdrive_pdiode
-
-* gm1 gate driver, NMOS pair with PMOS mirror
-xdrive_nin drive_nmirror vgp1 drive_nsource vss sg13_lv_nmos w=30u l=3u ng=3 $ 33 nA/um, weak inversion, L as the PMOS pair
-xdrive_nfb gate_drive gate_drive drive_nsource vss sg13_lv_nmos w=30u l=3u ng=3 $ matches xdrive_nin
-xdrive_ndiodep drive_nmirror drive_nmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=2 $ 1 uA, mirror pole well above the 3 MHz crossing
-xdrive_nload gate_drive drive_nmirror vdd vdd sg13_lv_pmos w=16u l=4u ng=2 $ matches xdrive_ndiodep
 
 * integrators and damping
 xgm1 vdd vss inw nf n1 ib_gm1 vgp1p vgp1n trp trn heila_gm
@@ -68,13 +44,7 @@ xpd_copy pd_ref ib_gm1 vdd vdd sg13_lv_pmos w=4u l=5u ng=1 $ 25 nA reference
 xpd_diode pd_ref pd_ref vss vss sg13_lv_nmos w=5u l=5u ng=1 $ 25 nA
 xpd_sink pd_trip pd_ref vss vss sg13_lv_nmos w=2.5u l=5u ng=1 $ 12.5 nA, half the tail, so the trip node swings to a rail
 xpd_pullp vgp1p pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ microamps once tripped, long so that it leaks little hot
-* Pull the nf side at the driver's output, not at vgp1n. Pulled at vgp1n, the 10 pF bypass
-* kicked the driver and the gates' recovery held the pair tripped, so out stayed 90 mV off
-* after a falling step.
-xpd_pulln gate_drive pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ outruns the driver's 2 uA, so the nf side's gate follows through its bypass
-* Hold a copy of xpd_pullp off on vgp1n, so that both gates' feeds carry the same leakage.
-* Without it, xpd_pullp's leakage alone dropped vgp1p 2 mV below vgp1n at ff_hot.
-xpd_balance vgp1n vss vss vss sg13_lv_nmos w=1u l=2u ng=1 $ matches xpd_pullp
+xpd_pulln vgp1n pd_trip vss vss sg13_lv_nmos w=1u l=2u ng=1 $ the nf side's gate alike
 
 * output follower
 xbuf vdd vss nf out out ib_buf vgpb heila_buf
@@ -96,6 +66,5 @@ cw_inw inw vss 10f
 cw_trp trp vss 5f
 cw_trn trn vss 5f
 cw_rdy rdy vss 5f
-cw_gate_drive gate_drive vss 10f
 
 .ends heila_filter

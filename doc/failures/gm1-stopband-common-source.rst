@@ -65,26 +65,5 @@ ff_hot moves from 12.7 to 14.0 kHz. A follower inside the filter would need an i
 range from about 0.2 V to the supply, because vgp1 follows nf and sits at 0.49 to 0.60 V
 with `in` at 0.6 V. The low impedance has to come from the gm1 replica in the bias block,
 for example by local feedback around the replica diode, and must come well below 50 kOhm
-at 200 kHz, since a 50 kOhm follower with the present 2 pF gates gave only -48.1 dB.
-
-Fix
----
-
-Both feeds now start from a copy of vgp1 made in the filter by a unity-gain driver, and the
-nf-side feed is bypassed by 10 pF, so vgp1n sits on the driver above about 30 kHz while
-both gates keep one DC level (the gate driver tunnelling note gives why the feed stays).
-The replica node only sees the driver's input gates. vgp1 spans 0.20 V (ff_hot, in at
-0.3 V) to 0.34 V below vdd (ss_cold, in at vdd - 0.3 V), more than one pair of either type
-can follow at 1.08 V, so an NMOS and a PMOS pair, each a five-transistor stage at 2 uA,
-share the output. Its one pole is on the gate nets.
-
-| corner | largest gain from 200 kHz before | after | untrimmed cutoff before | after |
-|---|---|---|---|---|
-| tt | -50.7 dB | -60.5 dB | 10.09 kHz | 10.30 kHz |
-| ss_cold | -57.7 dB | -66.4 dB | 7.98 kHz | 7.80 kHz |
-| ff_hot | -42.9 dB | -55.7 dB | 12.28 kHz | 13.25 kHz |
-
-The figures are from the ``ac`` bench (mid codes, schematic). The driver adds 4.6 uA at tt
-and 6.6 uA at ff_hot. Its DC loop gain of 22 to 33 dB leaves both gates within about 6 mV
-of vgp1 over the input range at tt, and its loop crosses at 1.3 to 3.2 MHz with 78 to 85
-degrees of margin at every corner and input level (``gateloop`` bench).
+at 200 kHz, since a 50 kOhm follower with the present 2 pF gates gave only -48.1 dB. It is
+not built, so the stopband row stays open.
