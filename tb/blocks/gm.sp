@@ -1,11 +1,6 @@
 * heila_gm block bench
 .option method=gear reltol=1e-4
 
-* Servo cell alone for the offset shares
-* The shares read the servo cell only, so the probe cell is left out until the control
-* section sets alone to 0 and resets, and each operating point solves one cell, not two.
-.param alone=1
-
 * Supply and input common mode
 vsupply vdd 0 {vdd}
 vcm cm 0 0.6
@@ -20,9 +15,7 @@ cgate vgp vdd 2p
 
 * Tail references, plain sinks in place of the bias block's NMOS mirrors
 iamp ibamp 0 100n
-.if (alone == 0)
 iprobe ibprobe 0 100n
-.endif
 
 * Gain cell with a DC servo on inn
 * The servo sets inn so that no current flows into the forced output, so the sweep of the
@@ -36,39 +29,10 @@ xamp vdd 0 inpamp inn_amp outamp ibamp vgp vgp trpamp trnamp heila_gm
 
 * Probe cell for transconductance and node capacitances
 * The probe's output has no load, so out_cap is the cell's own capacitance.
-.if (alone == 0)
 vprobeinp inpprobe cm 0 ac 0.5
 vprobeinn innprobe cm 0 ac 0.5 180
 vprobeout outprobe 0 0.6 ac 0
 xprobe vdd 0 inpprobe innprobe outprobe ibprobe vgp vgp trpprobe trnprobe heila_gm
-.endif
-
-* Start values of the servo cell's nets
-* Without them every operating point starts from zero and falls into gmin stepping. The
-* defaults are the tt operating point, and the control section replaces them with the run's
-* own before the offset shares. The bias stack under vref is among them, because at ss_cold
-* Newton does not find it from the other nets alone.
-.param ns_vgp=0.5542 ns_ibamp=0.8968 ns_inn_amp=0.5999 ns_trpamp=0.1619 ns_trnamp=0.162
-+ ns_source=0.8 ns_vbn=0.2857 ns_vcp=0.7216 ns_vref=0.1618 ns_mirror=0.7163 ns_gatea=0.3154
-+ ns_gateb=0.3172 ns_draina=1.061 ns_drainb=1.061 ns_auxa=0.5681 ns_auxb=0.5681
-+ ns_auxloada=0.164 ns_auxloadb=0.164 ns_followsink1=0.1039 ns_followsink2=0.08307
-+ ns_followsink3=0.06921 ns_followsink4=0.05848 ns_followsink5=0.04959 ns_followsink6=0.0419
-+ ns_followsink7=0.03507 ns_followsink8=0.0289 ns_followsink9=0.02324 ns_followsink10=0.018
-+ ns_followsink11=0.0131 ns_followsink12=0.008498 ns_followsink13=0.004141
-.if (alone == 1)
-.nodeset v(vgp)={ns_vgp} v(ibamp)={ns_ibamp} v(inn_amp)={ns_inn_amp} v(trpamp)={ns_trpamp}
-+ v(trnamp)={ns_trnamp} v(xamp.source)={ns_source} v(xamp.vbn)={ns_vbn} v(xamp.vcp)={ns_vcp}
-+ v(xamp.vref)={ns_vref} v(xamp.mirror)={ns_mirror} v(xamp.gatea)={ns_gatea}
-+ v(xamp.gateb)={ns_gateb} v(xamp.draina)={ns_draina} v(xamp.drainb)={ns_drainb}
-+ v(xamp.auxa)={ns_auxa} v(xamp.auxb)={ns_auxb} v(xamp.auxloada)={ns_auxloada}
-+ v(xamp.auxloadb)={ns_auxloadb} v(xamp.followsink1)={ns_followsink1}
-+ v(xamp.followsink2)={ns_followsink2} v(xamp.followsink3)={ns_followsink3}
-+ v(xamp.followsink4)={ns_followsink4} v(xamp.followsink5)={ns_followsink5}
-+ v(xamp.followsink6)={ns_followsink6} v(xamp.followsink7)={ns_followsink7}
-+ v(xamp.followsink8)={ns_followsink8} v(xamp.followsink9)={ns_followsink9}
-+ v(xamp.followsink10)={ns_followsink10} v(xamp.followsink11)={ns_followsink11}
-+ v(xamp.followsink12)={ns_followsink12} v(xamp.followsink13)={ns_followsink13}
-.endif
 
 .control
 * Offset shares at 0.6 V
@@ -78,27 +42,6 @@ xprobe vdd 0 inpprobe innprobe outprobe ibprobe vgp vgp trpprobe trnprobe heila_
 * A current factor error of x is a threshold error of x ID/gm, so it is scaled from the same
 * step: stepping factuo itself stopped the operating point at ff_hot. Every device of a
 * stack has its own draw.
-op
-
-* Take the start values from this operating point
-set benchnets = ( vgp ibamp inn_amp trpamp trnamp )
-set cellnets = ( source vbn vcp vref mirror gatea gateb draina drainb auxa auxb auxloada
-+ auxloadb followsink1 followsink2 followsink3 followsink4 followsink5 followsink6
-+ followsink7 followsink8 followsink9 followsink10 followsink11 followsink12 followsink13 )
-foreach net $benchnets
-  let start = v({$net})
-  alterparam ns_{$net} = $&start
-end
-foreach net $cellnets
-  let start = v(xamp.{$net})
-  alterparam ns_{$net} = $&start
-end
-reset
-
-* Solve the shares to 10 ppm
-* Started near the answer, Newton otherwise stops with the servo's inn anywhere within the
-* deck's 0.01 % of 0.6 V. At 1 ppm the operating point with xcascodeb stepped fails.
-option reltol=1e-5 vntol=1e-9
 op
 let offset_base = v(inn_amp) - v(cm)
 set offset_base = "$&offset_base"
@@ -235,17 +178,13 @@ set total = "$&total"
 let total_mv = 1e3 * sqrt($total)
 echo "offset_sigma_mv = $&total_mv"
 
+op
 let vddv = v(vdd)
 let cmhiv = vddv - 0.3
 let vmaxv = vddv - 0.05
 set vddset = "$&vddv"
 set cmhi = "$&cmhiv"
 set vmax = "$&vmaxv"
-
-* Add the probe cell back
-alterparam alone = 0
-reset
-option reltol=1e-4 vntol=1e-6
 foreach cmv 0.3 0.6 $cmhi
   if $cmv < 0.45
     set tag = lo
@@ -312,11 +251,12 @@ foreach cmv 0.3 0.6 $cmhi
     echo "cell_supply_na = $&icell"
   end
 
-  * Measure the transconductance at 10 Hz and its phase at 10 kHz
-  ac dec 1 10 10k
-  let gm_b = mag(i(vprobeout)[0]) * 1e6
+  * Measure the transconductance and its phase at 10 kHz
+  ac lin 1 10 10
+  let gm_b = mag(i(vprobeout)) * 1e6
   echo "gm_b_us_$tag = $&gm_b"
-  let phase = 180 / pi * cph(i(vprobeout))[3]
+  ac lin 1 10k 10k
+  let phase = 180 / pi * cph(i(vprobeout))
   echo "gm_phase_10k_deg_$tag = $&phase"
 
   * Measure the well and output capacitances at 10 kHz
@@ -335,6 +275,7 @@ foreach cmv 0.3 0.6 $cmhi
   alter @vprobeinn[acmag] = 0.5
 
   * Sweep the forced output with the servo closed
+  dc vampout 0.6 0.1 -0.01
   * Start the sweep at 0.15 V, because its first point at 0.1 V with the wells at 0.3 V
   * found no operating point.
   dc vampout 0.15 $vmax 0.005

@@ -27,7 +27,8 @@ complete the macro. Each die is trimmed once on the tester, by the Python proced
 
 gm1's two gates sit on separate, separately decoupled nets, so that the in well's
 gate-bulk charge does not reach the nf well. A comparator of the in well against nf pulls
-both gates down during a fast fall of the input. The gm cell and the offset DAC are drawn
+both gates down during a fast fall of the input. Each gm cell's tail is mirrored from its own sink leg, so that it
+carries no current before its sinks do at power-up. The gm cell and the offset DAC are drawn
 (`doc/layout.md`); the bias, the buffer and the filter level are schematics with estimated
 wire loads.
 
