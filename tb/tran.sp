@@ -1,6 +1,6 @@
 HEILA two tones from power-up
 .include tb/common/macro.inc
-* 100 mV tones at 1 kHz and 100 kHz, one whole period of the low tone from 0.5 ms to 1.5 ms
+* 100 mV tones at 1 kHz and 100 kHz, one whole period of the low tone from 1 ms to 2 ms
 vsrc low 0 dc 0.6 sin(0.6 0.1 1k)
 vtone src low sin(0 0.1 100k)
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -8,7 +8,7 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(out) v(xdut.rdy) i(vvdd)
-tran 0.5u 1.5m 0 0.5u uic
+tran 0.5u 2m 0 0.5u uic
 meas tran rdy_us when v(xdut.rdy)=0.6 rise=1
 let rdy_at = rdy_us*1e6
 echo "rdy_us = $&rdy_at"

@@ -44,43 +44,40 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 
 | row | tt | ss_cold | ff_hot | unit | status |
 |---|---|---|---|---|---|
-| offset_trimmed | | | | | open, no value in some runs |
-| offset_trim_range | | | | | open, no value in some runs |
-| cutoff_typical | 0.203 |  |  | % | met |
-| cutoff_corners | | | | | open, no value in some runs |
-| cutoff_trim_step | 3.553 | 3.51 | 3.508 | % | met |
-| attenuation_1mhz | 83.22 | 92.34 | 75.3 | dB | met |
-| noise | 117.7 to 122.6 |  |  | uV | met |
-| dc_gain | 0.9995 to 1 | 0.9949 to 1.002 | 0.9959 to 0.9982 | V/V | met |
-| input_range_junction | 206.8 | 317.2 | 93.91 | mV | met |
-| power | 10.01 |  |  | uW | met |
-| function_typical | 0.0037 |  |  | dB | met |
-| function_corners | 38.34 | 39.23 | 33.39 | dB | met |
+| cutoff_typical | 0.931 |  |  | % | met |
+| cutoff_corners | 1.452 to 4.453 | 0.94 to 7.391 | 1.472 to 3.834 | % | open |
+| cutoff_trim_step | 3.547 | 3.509 | 3.455 | % | met |
+| attenuation_1mhz | 83.22 | 92.37 | 75.49 | dB | met |
+| noise | 116.5 to 121.5 |  |  | uV | met |
+| dc_gain | 0.9996 to 1 | 0.9978 to 1.003 | 0.9955 to 0.9983 | V/V | met |
+| input_range_junction | 206.8 | 317.5 | 93.91 | mV | met |
+| power | 10.3 |  |  | uW | met |
+| function_typical | -0.0087 |  |  | dB | met |
+| function_corners | 37.98 | 39.75 | 34.13 | dB | met |
 | buffer_phase_margin | 71.72 | 77.67 | 67.1 | deg | met |
-| startup_settle | 0 to 281 | 8.71 to 320 | 0 to 204.3 | us | met |
-| startup_junction | 230.5 to 571.7 | 588.3 to 596.8 | 146.8 to 424.6 | mV | open |
-| model_cutoff | | | | | open |
-| cutoff_low | 0.735 | 4.112 | 5.331 | % | met |
-| cutoff_high | 5.049 | 53.97 | 2.415 | % | open |
-| butterworth_5k | 0.0421 | 0.2451 | 0.2324 | dB | open |
-| offset_drift | | | | | open, no value in some runs |
-| stopband | -50.74 | -57.74 | -42.83 | dB | open |
-| offset_tracking | 0.0047 to 1.59 |  |  | mV | open |
-| ripple_shift | 0.0459 | 0.0197 | 0.1682 | mV | met |
-| step_junction | 360.9 | 438.9 | 270.7 | mV | open |
-| step_settle_fall | 259.5 | 297.3 | 263.7 | us | met |
-| step_settle_rise | 194.5 | 242.6 | 199.8 | us | met |
-| startup_settle_high | 0 to 26.7 | 118.9 to 226.5 | 0 to 154.5 | us | met |
-| startup_junction_high | 197.9 to 295.2 | 278.5 to 301 | 172.6 to 297.6 | mV | met |
-| gm_gain | 85.29 | 85.1 | 74.99 | dB | met |
-| gm_cascode_pm | 66.78 | 65.33 | 72.75 | deg | met |
+| startup_settle | 0 to 36.74 | 0 to 49.66 | 0 to 37.09 | us | met |
+| startup_junction | 206.9 to 221.6 | 317.5 | 145.4 to 156.7 | mV | met |
+| thd | -59.77 |  |  | dBc | met |
+| cutoff_low | 1.487 | 6.208 | 4.139 | % | met |
+| cutoff_high | 4.402 | 54.8 | 1.323 | % | open |
+| butterworth_5k | 0.0494 | 0.2672 | 0.2097 | dB | open |
+| offset_drift | 0.0042 to 0.5426 | 0.0574 to 2.375 | 0.0144 to 0.6108 | mV | open |
+| stopband | -50.69 | -57.66 | -42.93 | dB | open |
+| offset_tracking | 0.0002 to 1.669 |  |  | mV | open |
+| ripple_shift | 0.0621 | 0.0074 | 0.2026 | mV | met |
+| step_junction | 362.7 | 441 | 265.2 | mV | open |
+| step_settle_fall | 271.3 | 310.1 | 238.9 | us | met |
+| step_settle_rise | 204.9 | 255.9 | 203.9 | us | met |
+| startup_settle_high | 0 to 189.6 | 38.11 to 243.8 | 0 to 165.2 | us | met |
+| startup_junction_high | 197.9 to 206.6 | 278.5 to 278.6 | 145.9 to 172.6 | mV | met |
+| gm_gain | 86.08 | 86.44 | 74.52 | dB | met |
+| gm_cascode_pm | 65.5 | 64.24 | 72.25 | deg | met |
 | buffer_gain | 90 | 90.37 | 88.79 | dB | met |
 | bias_inversion | 0.03376 | 0.03691 | 0.0302 |  | met |
 | dac_monotonic | 0.0004527 | 0.0005219 | 0.0005629 | LSB | met |
-| cutoff_trim_found | 0 | 0 | 1 |  | open |
+| cutoff_trim_found | 0 | 0 | 0 |  | open |
 | buffer_phase_margin_low | 71.93 | 79.56 | 65.95 | deg | met |
 | buffer_phase_margin_high | 73.27 | 80.69 | 67.24 | deg | met |
-| thd (stretch) | -59.73 |  |  | dBc | printed |
 
 The three offset rows give no value in 12 of their 240 runs, all at ss_cold, 85 C and
 1.08 V, so their figures come from the other runs' outputs: the trimmed offset's worst is
@@ -90,7 +87,7 @@ sigma spans -69 to 65 %, -76 to 89 % and -74 to 61 % of the DAC's half range. of
 
 The drawn core, from `signoff run signoff/heila_core.toml` (extracted, C only): DRC clean
 and an LVS match for both cells, the gm cell's DC gain at 0.6 V 75.5 to 85.3 dB and the
-DAC's largest step error 0.005 LSB, in the same CI run. heila_gm covers 57,500 um2 and
+DAC's largest step error 0.005 LSB, in the same CI run. heila_gm covers 61,649 um2 and
 heila_dac 12,819 um2.
 
 ![drawn gm cell](doc/plots/layout_heila_gm.png)
@@ -103,14 +100,26 @@ runs at each corner's own supply and temperature in the same sign-off run
 
 ## Run times
 
-`.ci/run` took 47 minutes (2839 s) of wall time and 20824 s of CPU time on 8 cores in a fresh clone with an empty HOME on 2026-12-25, and ended with exit 0: `signoff run` gave SIGNOFF OPEN on heila.toml (every failure in `signoff/pending`) and SIGNOFF PASS on heila_core.toml. CI aims at 25 minutes and about 10,000 CPU seconds and does not meet either yet. The offset bench's 252 runs of the whole production trim take most of it.
+The last whole `.ci/run`, on a fresh clone with `shared/` beside it and an empty HOME on
+2026-12-25, took 54 minutes (3266 s) of wall time and 22,403 s of CPU time on 8 cores. It
+ended with exit 2: `signoff run` gave SIGNOFF OPEN on the rows of heila.toml (every failure
+in `signoff/pending`) but failed its planted-fault check, because the two-tone transient had
+been shortened to 1.5 ms, over which the swapped gm1 wells no longer miss the passband
+gain (`doc/failures/tran-window-fault.rst`). The transient is back at 2 ms, where the
+faulted filter reads -59.6 dB; that fix was run alone, not in another whole `.ci/run`, and
+heila_core.toml did not run in that CI because `make` stops at the first failure. The
+figures above are from that run, with the function rows from the 1.5 ms transient. CI aims
+at 25 minutes and about 10,000 CPU seconds and does not meet either: on a machine with two
+cores it would take about three hours, over the 120 minutes that CI allows.
 
 An offset run, which powers up one die, runs the whole production trim in one ngspice
-session and reads the offset at the row's conditions, takes 36 to 43 s on one core
-(`signoff sim signoff/heila.toml offset --corner tt --samples 0`). Each code change
-still expands the netlist again, so the 15 s that the design review asks for is not met
-(`doc/failures/tester-code-change.rst`). `make` took 4 minutes 12 s on 8 cores shared
-with other work, most of it in the start-up bench's 1 ms ramps.
+session and reads the offset at the row's conditions. The trim's searches start from a
+line through two readings, so a run changes codes 8 times at tt where it changed them 13
+times. Four such runs at tt (`signoff sim signoff/heila.toml offset --corner tt --samples 0
+-j 4`) took 41 s of CPU each on a machine shared with other simulations. The 300 us
+power-up transient alone takes 13 s on an idle core and every code change expands the
+netlist again in about 1 s, so the 15 s that the design review asks for is not met
+(`doc/failures/tester-code-change.rst`).
 
 ## Commands
 
