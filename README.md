@@ -85,10 +85,13 @@ The three offset rows give no value in 12 of their 240 runs, all at ss_cold, 85 
 sigma spans -69 to 65 %, -76 to 89 % and -74 to 61 % of the DAC's half range. offset_drift
 (mismatch off) is 0.54 mV at tt, 2.39 mV at ss_cold and 0.61 mV at ff_hot, all at 85 C.
 
-The drawn core, from `signoff run signoff/heila_core.toml` (extracted, C only): DRC clean
-and an LVS match for both cells, the gm cell's DC gain at 0.6 V 75.5 to 85.3 dB and the
-DAC's largest step error 0.005 LSB, in the same CI run. heila_gm covers 61,649 um2 and
-heila_dac 12,819 um2.
+The drawn core, from `signoff run signoff/heila_core.toml` (extracted, C only) with the gm
+cell's tail from its sink leg, run by hand on 2026-12-25 while the gm1 gate driver was in
+the filter: DRC clean and an LVS match for both cells, the gm cell's DC gain at 0.6 V 74.9
+to 86.4 dB and the DAC's largest step error 0.005 LSB. heila_gm covers 61,649 um2 and
+heila_dac 12,819 um2. The whole filter's ac bench on the extracted cells gave 75.7 dB at
+1 MHz and a stopband of -42.2 dB at ff_hot before the gm tail change, so stopband_drawn is
+open. That configuration was not run again on the final netlist.
 
 ![drawn gm cell](doc/plots/layout_heila_gm.png)
 
