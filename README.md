@@ -89,9 +89,10 @@ The drawn core, from `signoff run signoff/heila_core.toml` (extracted, C only) w
 cell's tail from its sink leg, run by hand on 2026-12-25 while the gm1 gate driver was in
 the filter: DRC clean and an LVS match for both cells, the gm cell's DC gain at 0.6 V 74.9
 to 86.4 dB and the DAC's largest step error 0.005 LSB. heila_gm covers 61,649 um2 and
-heila_dac 12,819 um2. The whole filter's ac bench on the extracted cells gave 75.7 dB at
-1 MHz and a stopband of -42.2 dB at ff_hot before the gm tail change, so stopband_drawn is
-open. That configuration was not run again on the final netlist.
+heila_dac 12,819 um2. The whole filter's ac bench on the extracted cells of the final
+netlist gives 75.9 dB at 1 MHz and a stopband of -41.9 dB at ff_hot (`signoff sim
+signoff/heila_core.toml ac --corner ff_hot`), so stopband_drawn is open. The whole
+configuration was not run again on the final netlist.
 
 ![drawn gm cell](doc/plots/layout_heila_gm.png)
 
