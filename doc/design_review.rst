@@ -192,8 +192,9 @@ with its best figure.
    * - R15
      - ff: the cutoff search ends on code 0, the 16 codes span only about +/- 24 %.
      - blocks cutoff_trim_found
-     - Four pins decoded to 16 taps of a geometric string (R23). Not in the macro yet, as
-       for R11.
+     - Four pins decoded to 16 taps of a geometric string (R23). Built and taken out again,
+       since the filter had no operating point at code 15 with the new gm tail
+       (``doc/failures/bias-decoder-code-15.rst``).
      - Rows cutoff_trim_found and cutoff_trim_step at every corner.
    * - R16
      - tt: 4.5 mV one sigma of raw offset, 84 % of it in the buffer's 20 um2 pair, its
@@ -209,7 +210,8 @@ with its best figure.
      - One ngspice session a die, codes changed inside it, row conditions reached by DC
        sweeps.
      - The offset run time and CI time in the README, unit tests of the back end's
-       parsing. An offset run still takes about 40 s (``doc/failures/tester-code-change.rst``).
+       parsing, trim searches from a line through two readings (``tests/test_trim.py``). An
+       offset run still takes about 41 s of CPU (``doc/failures/tester-code-change.rst``).
    * - R18
      - tt, ``in`` at 0.9 V, 2 pF switched onto out at 20 kS/s after a reset to vdd/2:
        418 mV on the buffer's out-side junction.
@@ -222,7 +224,9 @@ with its best figure.
      - tt, mid codes: a -40 dB floor from 100 to 300 kHz, where the integrators alone
        give about -47 dB.
      - hides poor rejection of the converter's ripple
-     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone. At
+     - gm1's gates on separate nets, each fed through 490 kOhm and decoupled alone. A
+       driver of both feeds met the row but moved ripple_shift past its limit at ff_hot, and
+       was taken out (``doc/failures/gm1-gate-driver-ripple.rst``). At
        ff_hot a floor of -42.8 dB remains, through the gm1 replica node and gm1's common
        source into the nf-side gate (``doc/failures/gm1-stopband-common-source.rst``),
        and is not cut yet.

@@ -23,3 +23,11 @@ until the power-up settles in its own time at ss_cold and the tester can reach a
 cutoff code, for example through a short transient from the last solution. The rows that
 the revision was made for (offset_drift, offset_tracking, cutoff_high, cutoff_trim_found,
 startup_junction at ss_cold) stay open in ``signoff/pending``.
+
+A second revision built the flat V_SW0 from a bulk-driven shunt regulator over a copy of the
+code-switched string (86 to 102 mV over corners, temperature and nf) and the DAC current
+from a pnpMPA's V_EB held across a 12 times copy of the string (-4.8 to +2.4 % over
+temperature), with loop phase margins of 88 to 115 degrees. In the whole filter at ss_cold
+the tester's operating point after a cutoff code change from 8 to 11 still failed, also
+after a fresh power-up, and the gm cells' sink bias took about 90 us to charge. It stays
+out of the macro.
