@@ -57,7 +57,7 @@ def filter_bench(in_volts, os_code, fc_code):
 class NgspiceTester(trim.Tester):
     """One die in one ngspice session: a power-up transient, then readings by .op and .ac."""
 
-    def __init__(self, header, netlist, folder, temp=27.0, vdd=1.2, in_volts=IN_V):
+    def __init__(self, header, netlist, folder, temp=27.0, vdd=1.2, in_volts=IN_V, extra=""):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         for path in (self.header, self.netlist):
@@ -65,6 +65,8 @@ class NgspiceTester(trim.Tester):
                 raise trim.TrimError(f"missing {path}")
         self.folder = Path(folder)
         self.temp, self.vdd, self.in_volts = temp, vdd, in_volts
+        # bench elements beside the filter, such as probes that carry no DC
+        self.extra = extra.strip()
         self.codes = (trim.OS_MID, trim.FC_MID)
         self.loaded = None
         self.circuit = None
@@ -95,6 +97,8 @@ class NgspiceTester(trim.Tester):
         lines = [f"tester die at {self.temp} C, {self.vdd} V", f".include {self.header}",
                  f".include {self.netlist}", filter_bench(self.in_volts, os_code, fc_code).strip(),
                  f".temp {self.temp}", f".param vdd={self.vdd}", f".options {READ_OPTIONS}"]
+        if self.extra:
+            lines.append(self.extra)
         for net, volts in state.items():
             if "." not in net:
                 continue

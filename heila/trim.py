@@ -1,7 +1,16 @@
 """Production trim of the HEILA filter"""
 
+import argparse
 import math
+import os
+import re
+import shlex
+import signal
+import subprocess
+import sys
+import traceback
 from dataclasses import dataclass
+from pathlib import Path
 
 OS_BITS = 6
 FC_BITS = 4
@@ -12,6 +21,13 @@ FC_MAX = (1 << FC_BITS) - 1
 TARGET_DB = -10 * math.log10(2)
 TONE_HZ = 10e3
 REFERENCE_HZ = 100.0
+
+EXIT_TRIMMED = 0
+EXIT_REJECTED = 1
+EXIT_USAGE = 2
+EXIT_TESTER = 3
+EXIT_INTERNAL = 4
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class TrimError(RuntimeError):
@@ -166,3 +182,207 @@ def trim(tester):
                         os_code, fc_code)
     tester.set_codes(os_code, fc_code)
     return TrimResult(os_code, fc_code, final, step, gain, counted.readings)
+
+
+class ProtocolError(TrimError):
+    """The tester's answer is missing or unusable, so the die is not judged."""
+
+
+def _codes_text(codes):
+    return "os=? fc=?" if codes is None else f"os={codes[0]} fc={codes[1]}"
+
+
+def _discard(stream):
+    """Point a broken sys.stdout at the null device, or its unsent bytes fail the exit."""
+    if stream is sys.stdout:
+        null = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(null, stream.fileno())
+        os.close(null)
+
+
+class LineTester(Tester):
+    """A production tester on the far side of the line protocol: one request, one answer."""
+
+    def __init__(self, requests, answers, log, progress=None):
+        self.requests, self.answers, self.log = requests, answers, log
+        self.progress = progress
+        self.codes = None
+
+    def record(self, request, answer):
+        """Log one exchange, a reading with the codes it was made at."""
+        codes = "" if request.startswith("set ") else f"{_codes_text(self.codes)} "
+        self.write(f"{codes}{request} -> {answer}")
+
+    def write(self, line):
+        self.log.write(line + "\n")
+        self.log.flush()
+        if self.progress:
+            print(f"trim: {line}", file=self.progress, flush=True)
+
+    def ask(self, request):
+        """Send one request and return the answer line, or None at the end of the answers."""
+        try:
+            try:
+                self.requests.write(request + "\n")
+                self.requests.flush()
+            except (OSError, ValueError) as error:
+                _discard(self.requests)
+                self.record(request, "(not sent)")
+                raise ProtocolError(f"{request}: not sent, the tester closed its input ({error})",
+                                    *(self.codes or (None, None))) from None
+            answer = self.answers.readline()
+        except KeyboardInterrupt:
+            self.record(request, "(stopped)")
+            raise
+        return answer.strip() if answer else None
+
+    def set_codes(self, os_code, fc_code):
+        self.codes = (os_code, fc_code)
+        request = f"set os={os_code} fc={fc_code}"
+        answer = self.ask(request)
+        if answer != "ok":
+            self.record(request, "(no answer)" if answer is None else answer)
+            raise ProtocolError(f"{request}: {'no answer' if answer is None else repr(answer)}, "
+                                "expected 'ok'", os_code, fc_code)
+
+    def offset(self):
+        return self.reading("read offset", "offset", "V")
+
+    def gain_db(self, frequency):
+        return self.reading(f"read gain {frequency:g}", "gain", "dB")
+
+    def reading(self, request, quantity, unit):
+        answer = self.ask(request)
+        self.record(request, "(no answer)" if answer is None else answer)
+        what = f"{quantity} at {_codes_text(self.codes)}"
+        codes = self.codes or (None, None)
+
+        # check the answer word by word
+        if answer is None:
+            raise ProtocolError(f"{what}: no answer, the tester closed its output", *codes)
+        words = answer.split()
+        if not words:
+            raise ProtocolError(f"{what}: empty answer", *codes)
+        if words[0] == "error":
+            raise ProtocolError(f"{what}: tester error: {' '.join(words[1:]) or 'no reason given'}",
+                                *codes)
+        if len(words) != 3 or words[0] != quantity:
+            raise ProtocolError(f"{what}: answer {answer!r} is not '{quantity} VALUE {unit}'",
+                                *codes)
+        if words[2] != unit:
+            raise ProtocolError(f"{what}: unit {words[2]!r}, expected {unit!r}", *codes)
+        if not NUMBER.fullmatch(words[1]) or not math.isfinite(float(words[1])):
+            raise ProtocolError(f"{what}: {words[1]!r} is not a finite number", *codes)
+        return float(words[1])
+
+
+class _Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"fail {message}", flush=True)
+        sys.exit(EXIT_USAGE)
+
+
+def _arguments():
+    parser = _Arguments(prog="python3 -m heila.trim",
+                        description="Trim one HEILA die over the tester's line protocol on "
+                                    "stdin and stdout.")
+    parser.add_argument("--log", required=True, type=Path,
+                        help="file to which every reading and the result are appended")
+    parser.add_argument("--die", default="", help="name written on the log's start line")
+    parser.add_argument("--simulate", metavar="SETTINGS",
+                        help="trim a simulated die instead, for example 'offset=0.49 cutoff=9.6e3'")
+    return parser
+
+
+def _simulated_peer(settings):
+    """Start the simulated die as a separate process that answers the protocol on pipes."""
+    root = str(Path(__file__).resolve().parent.parent)
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(
+        [root] + [p for p in environment.get("PYTHONPATH", "").split(os.pathsep) if p])
+    return subprocess.Popen([sys.executable, "-m", "heila.simulated", *settings],
+                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True,
+                            bufsize=1, env=environment)
+
+
+def main(argv=None, requests=None, answers=None):
+    """Trim one die and end with 'result os=.. fc=..' or 'fail REASON'; returns the exit code."""
+    parser = _arguments()
+    args = parser.parse_args(argv)
+    requests = requests or sys.stdout
+    answers = answers or sys.stdin
+    outputs = [requests]
+
+    # check the simulated die's settings and open the log before the first request
+    if args.simulate is not None:
+        from heila import simulated
+        try:
+            simulated.parse_settings(shlex.split(args.simulate))
+        except ValueError as error:
+            parser.error(f"--simulate: {error}")
+    try:
+        log = open(args.log, "a", encoding="utf-8")
+    except OSError as error:
+        print(f"fail log {args.log}: {error.strerror}", file=requests, flush=True)
+        return EXIT_USAGE
+
+    peer = None
+    if args.simulate is not None:
+        peer = _simulated_peer(shlex.split(args.simulate))
+        requests, answers = peer.stdin, peer.stdout
+        outputs = [requests, sys.stdout]
+
+    with log:
+        log.write(f"start {args.die}".rstrip() + "\n")
+        log.flush()
+        tester = LineTester(requests, answers, log, progress=sys.stderr)
+
+        # run the same trim as the benches
+        try:
+            result = trim(tester)
+            final = f"result os={result.os_code} fc={result.fc_code}"
+            detail = (f"{final} after {result.readings} readings, offset {result.offset_v:.6e} V, "
+                      f"step {result.step_v:.6e} V, gain {result.gain_db:.4f} dB")
+            code = EXIT_TRIMMED
+        except ProtocolError as error:
+            final = detail = f"fail {error}"
+            code = EXIT_TESTER
+        except TrimError as error:
+            final = detail = f"fail {error}"
+            code = EXIT_REJECTED
+        except KeyboardInterrupt as error:
+            final = detail = f"fail stopped by {error.args[0] if error.args else 'an interrupt'}"
+            code = EXIT_TESTER
+        except Exception as error:
+            traceback.print_exc()
+            final = detail = f"fail internal error: {type(error).__name__}: {error}"
+            code = EXIT_INTERNAL
+        final = " ".join(final.split())
+        log.write(" ".join(detail.split()) + "\n")
+
+    # The tester may already have closed its end, and the log holds the line anyway
+    for output in outputs:
+        try:
+            print(final, file=output, flush=True)
+        except (OSError, ValueError):
+            _discard(output)
+    print(f"trim: {final}", file=sys.stderr, flush=True)
+    if peer:
+        for stream in (peer.stdin, peer.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
+        peer.wait()
+    return code
+
+
+def _stop(number, frame):
+    raise KeyboardInterrupt(signal.Signals(number).name)
+
+
+if __name__ == "__main__":
+    # end with a fail line and exit code 3 when the tester program stops the script
+    signal.signal(signal.SIGTERM, _stop)
+    sys.exit(main())

@@ -58,3 +58,10 @@ and an operating point that true gmin stepping completes is accepted, since it i
 converged solution that the logic and supply checks still judge. Even so an offset run
 on the extracted core took about 4 minutes, so the whole-filter benches run on the
 schematic, and the extracted core is judged by its own configuration.
+
+Once more, the code pins were driven by linear controlled sources from one swept control
+voltage, so that a single DC sweep carries the die from the loaded code to the next with
+every step starting from the point before it. A direct step of two pins failed Newton,
+and a ramp in 20 steps fell into gmin stepping at every point between 45 % and 85 % of the
+pins' swing, 45 s and more for one code. A code change therefore still costs an expansion
+of the netlist, 1.2 s of the 36 s of an offset run.
