@@ -8,6 +8,8 @@ op
 let idd_ua = -i(vvdd)*1e6
 echo "idd_ua = $&idd_ua"
 noise v(out) vsrc dec 20 10 10k
+setplot noise1
+wrdata noise_density.dat inoise_spectrum
 setplot noise2
 let in_uv = inoise_total*1e6
 let out_uv = onoise_total*1e6
