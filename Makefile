@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := ac dcgain noise power buffer startup tran trimstep
+TYPICAL := ac dcgain noise power buffer trimstep
 
 .PHONY: all setup typical plots crossings gmid netlists layout test check signoff adc clean
 
@@ -19,10 +19,9 @@ build/setup.stamp: requirements.txt
 typical: setup
 	$(PYTHON) -m heila.report $(TYPICAL)
 
-# trimmed response at every corner against the mask
+# datasheet plots from the last signoff run on heila.toml (make check)
 plots: setup
-	signoff sim signoff/heila.toml cutoff --samples 0
-	$(PYTHON) -m heila.report --plot tt ss_cold ff_hot
+	$(PYTHON) -m heila.plots
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow

@@ -5,6 +5,7 @@ import csv
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -113,8 +114,32 @@ def read_pending(path):
             if line.strip() and not line.startswith("#")}
 
 
-def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_hot")):
-    """A row a line with each corner's value or range, from a sign-off's values.csv."""
+def read_limits(*paths):
+    """Each [[spec]] row's bound as words, from a configuration and the files it includes."""
+    limits = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            with open(path, "rb") as stream:
+                config = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise ReportError(f"no limits in {path}: {exc}") from None
+        for row in config.get("spec", []):
+            low, high = row.get("min"), row.get("max")
+            if low is None and high is None:
+                raise ReportError(f"{path}: row {row.get('name')} has no bound")
+            limits[row["name"]] = (f"{low:g} to {high:g}" if low is not None and high is not None
+                                   else f"at least {low:g}" if low is not None else f"at most {high:g}")
+        if "include" in config:
+            limits.update(read_limits(path.parent.parent / config["include"]))
+    return limits
+
+
+def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_hot"), limits=None):
+    """A row a line with each corner's value or range, from a sign-off's values.csv.
+
+    With limits, each row also gets its bound and the netlists its figures came from.
+    """
     values = Path(values)
     if not values.is_file():
         raise ReportError(f"missing {values}")
@@ -130,7 +155,10 @@ def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_
             corner = record["where"].split()[0] if record["where"].strip() else ""
             if corner not in corners:
                 raise ReportError(f"{values}: unknown corner in {record['where']!r}")
-            entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}, "missing": 0})
+            entry = rows.setdefault(record["row"], {"unit": record["unit"], "values": {}, "missing": 0,
+                                                    "netlists": []})
+            if record["netlist"] not in entry["netlists"]:
+                entry["netlists"].append(record["netlist"])
             try:
                 entry["values"].setdefault(corner, []).append(float(record["value"]))
             except ValueError:
@@ -139,8 +167,12 @@ def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_
                 entry["missing"] += 1
     if not rows:
         raise ReportError(f"{values} holds no row")
-    lines = ["| row | " + " | ".join(corners) + " | unit | status |",
-             "|---|" + "---|" * len(corners) + "---|---|"]
+    if limits is None:
+        lines = ["| row | " + " | ".join(corners) + " | unit | status |",
+                 "|---|" + "---|" * len(corners) + "---|---|"]
+    else:
+        lines = ["| row | limit | " + " | ".join(corners) + " | unit | from | status |",
+                 "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for name, entry in rows.items():
         cells = []
         for corner in corners:
@@ -150,7 +182,13 @@ def corner_table(values, pending, config="heila", corners=("tt", "ss_cold", "ff_
         status = "open" if f"{config}:spec:{name}" in open_rows else "met"
         if entry["missing"]:
             status += f", no value in {entry['missing']} runs"
-        lines.append(f"| {name} | " + " | ".join(cells) + f" | {entry['unit']} | {status} |")
+        if limits is None:
+            lines.append(f"| {name} | " + " | ".join(cells) + f" | {entry['unit']} | {status} |")
+            continue
+        if name not in limits:
+            raise ReportError(f"no limit for row {name}")
+        lines.append(f"| {name} | {limits[name]} | " + " | ".join(cells)
+                     + f" | {entry['unit']} | {', '.join(entry['netlists'])} | {status} |")
     return "\n".join(lines) + "\n"
 
 
@@ -162,9 +200,13 @@ def main(argv=None):
     parser.add_argument("--out", default="build/report")
     parser.add_argument("--table", nargs=2, metavar=("VALUES", "CONFIG"),
                         help="print a sign-off's values.csv as a row a line, corners across")
+    parser.add_argument("--limits", action="store_true",
+                        help="with --table: add each row's limit from signoff/CONFIG.toml, and its netlists")
     args = parser.parse_args(argv)
     if args.table:
-        print(corner_table(args.table[0], sim.ROOT / "signoff" / "pending", args.table[1]), end="")
+        limits = read_limits(sim.ROOT / "signoff" / f"{args.table[1]}.toml") if args.limits else None
+        print(corner_table(args.table[0], sim.ROOT / "signoff" / "pending", args.table[1], limits=limits),
+              end="")
         return 0
     out = sim.ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)

@@ -233,3 +233,33 @@ def test_corner_table_missing_or_garbled_fails(tmp_path, text):
         values.write_text(text)
     with pytest.raises(report.ReportError):
         report.corner_table(values, pending)
+
+
+def test_limits_from_a_configuration_and_its_include(tmp_path):
+    print("report: bounds read through an include")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "base.toml").write_text(
+        '[[spec]]\nname = "power"\nfigure = "power.uw"\nmax = 50\n'
+        '[[spec]]\nname = "dc_gain"\nfigure = "dcgain.gain"\nmin = 0.98\nmax = 1.02\n')
+    config = tmp_path / "signoff" / "top.toml"
+    config.write_text('include = "signoff/base.toml"\n'
+                      '[[spec]]\nname = "offset_drift"\nfigure = "offset.drift_mv"\nmin = -0.5\n')
+    limits = report.read_limits(config)
+    assert limits == {"offset_drift": "at least -0.5", "power": "at most 50", "dc_gain": "0.98 to 1.02"}
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    table = report.corner_table(CASES / "values_small.csv", pending, limits=limits)
+    assert table.splitlines()[3] == "| power | at most 50 | 10.01 |  |  | uW | schematic | met |"
+
+
+def test_limits_missing_row_or_bound_fails(tmp_path):
+    config = tmp_path / "top.toml"
+    config.write_text('[[spec]]\nname = "power"\nfigure = "power.uw"\n')
+    with pytest.raises(report.ReportError, match="no bound"):
+        report.read_limits(config)
+    with pytest.raises(report.ReportError, match="no limits"):
+        report.read_limits(tmp_path / "absent.toml")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(report.ReportError, match="no limit for row"):
+        report.corner_table(CASES / "values_small.csv", pending, limits={"power": "at most 50"})
