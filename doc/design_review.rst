@@ -46,16 +46,19 @@ First review
      - ships mistrimmed dice
      - The search compares the two codes either side of the sign change, code 32 is
        centred, and a rail code or a residue above one step is a failure.
-     - ``tests/test_trim.py`` (offsets of 0.1, 0.49, 0.51 and 0.9 code of both signs,
-       beyond full scale, swapped DAC sign, garbled readings), ``offset`` bench residue.
+     - ``tests/test_trim.py`` and ``tests/test_trim_script.py`` (offsets of 0.1, 0.49, 0.51
+       and 0.9 code of both signs, beyond full scale, swapped DAC sign, a gain reading off
+       by a factor of 2, missing, garbled, NaN and wrong-unit readings, through the
+       production command's line protocol), ``offset`` bench residue.
    * - R5
      - The gate net of gm1 carries ``in`` to nf through the gate-bulk capacitances at
        1 MHz.
      - breaks attenuation_1mhz
      - One gate net per pair with 2 pF of local decoupling, and a 150 kHz RC ahead of gm1's
        well. This holds 59.9 dB at tt but gives 51.8 dB at ff_hot.
-     - ``ac`` bench prints vgp1_coupling_db and nf_1mhz_db beside atten_1mhz_db; the row is
-       open in ``signoff/pending``.
+     - ``ac`` bench prints vgp1_coupling_db and nf_1mhz_db beside atten_1mhz_db. With the
+       later fixes of R10, R19 and R24 the row is met, 75.5 dB at ff_hot on the schematic
+       and 75.9 dB on the extracted core (CI run of 16d3b27).
    * - R6
      - With 50 dB per cell, supply and temperature move each cell's zero-current output
        point and so the offset.
@@ -69,7 +72,9 @@ First review
      - The model takes the whole node capacitance from block runs. The gate-bulk coupling
        found in the filter (``doc/failures/filter-q-from-gate-coupling.rst``) must be in it
        too.
-     - Not yet covered, the model bench is not built.
+     - ``model`` bench, row model_cutoff (1.49 to 1.56 % at the three corners on the
+       schematic), with the cells' well and gate currents in the node admittances
+       (``doc/failures/model-gate-coupling.rst``).
    * - R8
      - Closing the DC loop from out lets the ADC's sampling kicks pull the average.
      - breaks the offset in use

@@ -2,13 +2,28 @@ rdy stays low at ss, 85 C and 1.08 V
 ====================================
 
 In the CI run, a power-up of the whole filter at ss, 85 C and 1.08 V ended with rdy still
-low at 300 us, so the precharge switches hold n1 and nf at in and the filter does not
-run. The tester reached this condition from 27 C by DC sweeps of temperature, which
-failed through source stepping, and its fallback power-up then found rdy low. Twelve
-offset runs and one cutoff run give no value there.
+low at 300 us in some mismatch samples, so the precharge switches held n1 and nf at in and
+the filter did not run. The tester reaches this condition from 27 C by DC sweeps of
+temperature, which fail through source stepping there, and its fallback power-up then
+found rdy low. Five to twelve of the twenty offset runs at that condition gave no value.
 
-The likely cause is the rdy timer: timer2 charges a 1.35 pF MIM from a 6 nA copy of the
-core current while its reset device and the delay inverter leak, and hot at the slow
-corner the leakage may outrun the charge. The same timer node sat at 0.045 V in DC in the
-buffer bench at ff_hot with in at 0.3 V. This was not confirmed by a timer bench, and no
-fix was made. It is open in ``signoff/pending`` as rdy_hot_low_supply.
+The timer was not the cause. The fallback power-up runs at the trimmed cutoff code, 13 or
+14 at ss, and at that code the supply level detector's sink (a replica sink stack at 31 nA
+at the middle code) carried more than its stack of eight long PMOS could pass at 1.08 V and
+85 C. supply_ok ended at 0.26 V, supply_low stayed high and held timer1 in reset, so hold
+never fell. The same power-up at the middle code passed, with supply_ok at 0.68 V.
+
+The detector's sink was made half as wide, 16 nA at the middle code. The offset bench at
+ss_cold, 85 C and 1.08 V then gave its values in all twenty samples and in the run
+without mismatch (`signoff sim signoff/heila.toml offset --corner ss_cold --at temp=85
+--at vdd=1.08`). In a 1 ms ramp rdy rose at 0.82 V at ss_cold (bias bench,
+rdy_vdd_1ms), and the start-up, cutoff, bias and two-tone benches at every corner gave the
+same figures as before within 0.3 dB.
+
+The change was taken out again. In the CI run with it, the dcgain bench's power-up at
+ss_cold with mismatch sample 18 stopped with "timestep too small" at node in at 21.6 us,
+near the release of the gate nets, and an offset run at ff_hot, -40 C and 1.32 V with
+sample 2 found no operating point at offset code 0 and failed source stepping in its
+second power-up. dc_gain is a met row, so the detector keeps its 31 nA sink until the
+power-up transient is robust against such shifts, and the item stays open as
+rdy_hot_low_supply.

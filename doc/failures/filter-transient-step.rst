@@ -14,3 +14,7 @@ levels all completed, against 2 to 6 failures for the other settings tried.
 The fix is not complete. The start-up bench needed reltol=1e-5 for its 1 ms ramps, and in
 the CI run one of the tester's 40 us code-change transients (ss_cold, 85 C, 1.08 V,
 mismatch sample 4) still stopped at node in, so the offset rows read not measured there.
+
+The start-up bench was run again at reltol=1e-4 to save CI time, since its twelve
+transients take about 300 s each at 1e-5. The 1 ms ramp at tt stopped with "timestep too
+small" at node in at 746 us, so the bench keeps reltol=1e-5.

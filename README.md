@@ -7,8 +7,9 @@ capacitors. Each transconductor is a pair of sg13_lv PMOS devices with the signa
 separate n-wells and the gates at a bias, which gives an input range of 0.3 V to vdd - 0.3 V
 and a small transconductance that places the pole without a large capacitor. A constant-gm
 bias with a 4-bit cutoff trim, a 6-bit offset DAC and a Miller follower into the ADC's 2 pF
-complete the macro. Each die is trimmed once on the tester, by the Python procedure in
-`heila/trim.py`.
+complete the macro. Each die is trimmed once on the tester by the Python procedure in
+`heila/trim.py`, which the tester program runs as `python3 -m heila.trim` and answers
+line by line (`doc/trim.md`).
 
 ```
                 os[5:0]                           fc[3:0]
@@ -36,8 +37,9 @@ wire loads.
 
 Every figure below is from the schematic (the four blocks as hand-written or typed-out
 SPICE, the bias and the buffer with estimated wire loads, the drawn gm cell and DAC
-without them), made by `signoff run signoff/heila.toml` in the CI run of 2026-12-25
-recorded below. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
+without them), except model_cutoff and model_trimmed_cutoff, which are the model's (its
+-3 dB frequency against the schematic's, and its 200 trimmed dice), made by `signoff run signoff/heila.toml` in the CI run of 2026-12-26
+recorded below, on commit 98abb58. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
 A range is over the row's conditions (ramps, supply and temperature) or its 20 mismatch
 samples. Rows that miss, or give no value somewhere, are listed with their reasons in
 `signoff/pending`. The drawn core's own rows follow the table.
@@ -45,7 +47,7 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 | row | tt | ss_cold | ff_hot | unit | status |
 |---|---|---|---|---|---|
 | cutoff_typical | 0.931 |  |  | % | met |
-| cutoff_corners | 1.452 to 4.453 | 0.94 to 7.391 | 1.472 to 3.834 | % | open |
+| cutoff_corners | 1.452 to 4.453 | 0.94 to 7.391 | 1.472 to 3.834 | % | met |
 | cutoff_trim_step | 3.547 | 3.509 | 3.455 | % | met |
 | attenuation_1mhz | 83.22 | 92.37 | 75.49 | dB | met |
 | noise | 116.5 to 121.5 |  |  | uV | met |
@@ -53,10 +55,11 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 | input_range_junction | 206.8 | 317.5 | 93.91 | mV | met |
 | power | 10.3 |  |  | uW | met |
 | function_typical | -0.0087 |  |  | dB | met |
-| function_corners | 37.98 | 39.75 | 34.13 | dB | met |
+| function_corners | 37.98 | 38.48 | 34.13 | dB | met |
 | buffer_phase_margin | 71.72 | 77.67 | 67.1 | deg | met |
 | startup_settle | 0 to 36.74 | 0 to 49.66 | 0 to 37.09 | us | met |
 | startup_junction | 206.9 to 221.6 | 317.5 | 145.4 to 156.7 | mV | met |
+| model_cutoff | 1.543 | 1.493 | 1.559 | % | met |
 | thd | -59.77 |  |  | dBc | met |
 | cutoff_low | 1.487 | 6.208 | 4.139 | % | met |
 | cutoff_high | 4.402 | 54.8 | 1.323 | % | open |
@@ -75,55 +78,59 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 | buffer_gain | 90 | 90.37 | 88.79 | dB | met |
 | bias_inversion | 0.03376 | 0.03691 | 0.0302 |  | met |
 | dac_monotonic | 0.0004527 | 0.0005219 | 0.0005629 | LSB | met |
-| cutoff_trim_found | 0 | 0 | 0 |  | open |
+| cutoff_trim_found | 0 | 0 | 0 |  | met |
+| model_trimmed_cutoff | 0.626 |  |  | % | met |
 | buffer_phase_margin_low | 71.93 | 79.56 | 65.95 | deg | met |
 | buffer_phase_margin_high | 73.27 | 80.69 | 67.24 | deg | met |
 
-The three offset rows give no value in 12 of their 240 runs, all at ss_cold, 85 C and
-1.08 V, so their figures come from the other runs' outputs: the trimmed offset's worst is
-1.61 mV at tt, 3.17 mV at ss_cold and 2.57 mV at ff_hot, and the raw offset's mean +/- 3
-sigma spans -69 to 65 %, -76 to 89 % and -74 to 61 % of the DAC's half range. offset_drift
-(mismatch off) is 0.54 mV at tt, 2.39 mV at ss_cold and 0.61 mV at ff_hot, all at 85 C.
+The offset rows offset_trimmed and offset_trim_range have no line in the table, because 7
+of their 240 runs give no value, all at ss_cold, 85 C and 1.08 V (rdy still low after the
+power-up in five, a power-up that stops with timestep too small at node `in` in two). From
+the other runs' outputs, the trimmed offset's worst is 1.57 mV at tt, 2.88 mV at ss_cold and
+2.05 mV at ff_hot against 1.5 mV, and the raw offset's mean +/- 3 sigma spans -69 to 92 %,
+-70 to 94 % and -70 to 89 % of the DAC's half range against 75 %, each the widest of the
+four supply and temperature conditions. offset_drift (mismatch off) is worst at 85 C.
 
-The drawn core, from `signoff run signoff/heila_core.toml` (extracted, C only) with the gm
-cell's tail from its sink leg, run by hand on 2026-12-25 while the gm1 gate driver was in
-the filter: DRC clean and an LVS match for both cells, the gm cell's DC gain at 0.6 V 74.9
-to 86.4 dB and the DAC's largest step error 0.005 LSB. heila_gm covers 61,649 um2 and
-heila_dac 12,819 um2. The whole filter's ac bench on the extracted cells of the final
-netlist gives 75.9 dB at 1 MHz and a stopband of -41.9 dB at ff_hot (`signoff sim
-signoff/heila_core.toml ac --corner ff_hot`), so stopband_drawn is open. The whole
-configuration was not run again on the final netlist.
+The drawn core, from `signoff run signoff/heila_core.toml` in the same CI run (gm cell and
+DAC extracted, C only, the bias and the buffer from their schematics): DRC clean and an LVS
+match for both cells. heila_gm covers 61,649 um2 and heila_dac 12,819 um2.
+
+| row | tt | ss_cold | ff_hot | unit | status |
+|---|---|---|---|---|---|
+| attenuation_1mhz_drawn | 83.83 | 93 | 75.92 | dB | met |
+| stopband_drawn | -49.24 | -55.87 | -41.88 | dB | open |
+| gm_dc_gain | 86.1 | 86.43 | 74.87 | dB | met |
+| dac_step_error | 0.003533 | 0.005012 | 0.003604 | LSB | met |
 
 ![drawn gm cell](doc/plots/layout_heila_gm.png)
 
 The trimmed response at each corner, relative to its 10 Hz gain, from the cutoff bench's
 runs at each corner's own supply and temperature in the same sign-off run
-(`python3 -m heila.report --plot tt ss_cold ff_hot`, or `make plots`):
+(`make plots`):
 
 ![AC response](doc/img/ac_response.png)
 
 ## Run times
 
-The last whole `.ci/run`, on a fresh clone with `shared/` beside it and an empty HOME on
-2026-12-25, took 54 minutes (3266 s) of wall time and 22,403 s of CPU time on 8 cores. It
-ended with exit 2: `signoff run` gave SIGNOFF OPEN on the rows of heila.toml (every failure
-in `signoff/pending`) but failed its planted-fault check, because the two-tone transient had
-been shortened to 1.5 ms, over which the swapped gm1 wells no longer miss the passband
-gain (`doc/failures/tran-window-fault.rst`). The transient is back at 2 ms, where the
-faulted filter reads -59.6 dB; that fix was run alone, not in another whole `.ci/run`, and
-heila_core.toml did not run in that CI because `make` stops at the first failure. The
-figures above are from that run, with the function rows from the 1.5 ms transient. CI aims
-at 25 minutes and about 10,000 CPU seconds and does not meet either: on a machine with two
-cores it would take about three hours, over the 120 minutes that CI allows.
+`make` on a fresh clone with an empty HOME took 88 s of wall time. The last whole
+`.ci/run`, on commit 98abb58 in a fresh clone with `shared/` beside it and an
+empty HOME on 2026-12-26, passed: both configurations ended SIGNOFF OPEN with every failure
+in `signoff/pending`, and their planted faults failed their rows. It took 64 minutes
+(3845 s) of wall time and 25,482 s of CPU time on 8 cores. CI aims at 30 minutes and about
+10,000 CPU seconds and meets neither. On a machine with two cores it would take about three and a half
+hours, over the 120 minutes that CI allows.
 
-An offset run, which powers up one die, runs the whole production trim in one ngspice
-session and reads the offset at the row's conditions. The trim's searches start from a
-line through two readings, so a run changes codes 8 times at tt where it changed them 13
-times. Four such runs at tt (`signoff sim signoff/heila.toml offset --corner tt --samples 0
--j 4`) took 41 s of CPU each on a machine shared with other simulations. The 300 us
-power-up transient alone takes 13 s on an idle core and every code change expands the
-netlist again in about 1 s, so the 15 s that the design review asks for is not met
-(`doc/failures/tester-code-change.rst`).
+The whole `.ci/run` before it, on commit fe2ef1e with the supply detector's sink halved,
+failed: the dcgain bench's power-up at ss_cold with mismatch sample 18 stopped with
+"timestep too small", so the met row dc_gain had a run without a value. That change was
+taken out (`doc/failures/bias-rdy-hot-low-supply.rst`).
+
+An offset run powers up one die, runs the whole production trim in one ngspice session and
+reads the offset at the row's conditions. One run at tt (mismatch sample 1, -40 C and
+1.08 V) took 36 s of CPU: 14.3 s for the 300 us power-up transient (4656 Newton iterations,
+12.7 s of them in the kit's device evaluation), 17 s for 14 netlist expansions of about
+1.2 s each, one for every change of code or conditions, and 5 s for 15 operating points.
+The 15 s that the design review asks for is not met (`doc/failures/tester-code-change.rst`).
 
 ## Commands
 
@@ -134,7 +141,7 @@ every failure listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, then runs the filter's benches at tt side by side and prints their figures as a table (`build/report/figures_tt.md`) |
+| `make` | installs the Python packages of `requirements.txt`, then runs the filter's short benches at tt side by side (ac, dcgain, noise, power, buffer, trimstep; each powers the filter up first) and prints their figures as a table (`build/report/figures_tt.md`); the start-up and two-tone transients, about 10 minutes at tt, run in `make check` |
 | `make check` | builds the gm/ID tables and the drawn core, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 These make targets are run by hand and their results are recorded in the documents:
@@ -142,12 +149,15 @@ These make targets are run by hand and their results are recorded in the documen
 | command | what it does |
 |---|---|
 | `make layout` | writes `build/layout/heila_gm.gds` and `heila_dac.gds`, measures LU.b and the wide-metal spaces on them, and draws `doc/plots/` |
-| `make plots` | runs the cutoff bench at every corner and draws `build/report/ac_response.png` with the specification's mask |
+| `make plots` | draws the datasheet's plots in `doc/img/` (trimmed response at each corner with the specification's mask, power-up, noise density) from the last `signoff run` of `make check` |
 | `make adc` | runs the ADC sampling transient of `tb/adc.toml` at tt, ss_cold and ff_hot |
 | `make crossings` | runs each block's shortest bench at the crossings of `tb/crossings.toml` (`doc/crossings.rst`) |
 
 `.ci/run` installs the Python packages and runs `make check`, then prints
-`signoff/pending`. The datasheet is `doc/datasheet.md`, the drawn core is described in
+`signoff/pending`. `signoff run` also applies the planted faults of `tests/faults/` to a copy
+and checks that each fails its row: gm1's wells swapped (function_typical), C1 at half its
+value (model_trimmed_cutoff, through the model) and one DAC unit wired to the wrong branch
+in the layout script (LVS of heila_core). The datasheet is `doc/datasheet.md`, the drawn core is described in
 `doc/layout.md`, the design review is `doc/design_review.rst`, and each design failure met
 so far has a note in `doc/failures/`.
 
@@ -158,7 +168,7 @@ so far has a note in `doc/failures/`.
 | `spice/` | one subcircuit a block and the filter level; heila_gm and heila_dac are typed out by the generators beside them, the others are hand-written |
 | `layout/` | one gdstk script a drawn cell, the kit's PCells, the two rules measured by the project, the pictures |
 | `tb/` | plain ngspice benches of the filter; `tb/blocks/` holds the block benches, `tb/adc.toml` and `tb/crossings.toml` the configurations run outside CI |
-| `heila/` | gm/ID tables, the trim procedure, its ngspice back end, the loop-gain measurement and the benches' measurements |
+| `heila/` | gm/ID tables, the trim procedure and its command, a simulated die, the ngspice back end, the error-and-noise model and its block runs, the loop-gain measurement, the benches' measurements and the datasheet's plots |
 | `signoff/` | the locked limits, the project's configurations and the list of open items |
 | `tests/` | unit tests with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the drawn core, the design review, the crossings and the design failures |
