@@ -13,6 +13,10 @@ from heila.session import Session
 IN_V = 0.6
 READ_OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-7 itl1=400"
 LOGIC_MARGIN = 0.1
+# Each inverter output inside the macro is held at its code's level by a conductance that the
+# control source ctl scales: 1 mS at ctl = 1 outweighs the inverter while Newton starts from the
+# saved state, and at ctl = 0 it carries no current at all
+CLAMP_SIEMENS = 1e-3
 STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -46,16 +50,23 @@ def read_state(text):
     return state
 
 
-def filter_bench(in_volts, os_code, fc_code):
-    """The macro between a 10 kOhm source and the ADC's 2 pF, code pins from vdd or 0."""
+def filter_bench(in_volts, os_code, fc_code, temp):
+    """The macro between a 10 kOhm source and the ADC's 2 pF, code pins from vdd or 0.
+
+    The supply is vdd plus a line in temperature through the load's temperature, whose slope
+    is zero except while one DC sweep walks supply and temperature together.
+    """
     return (f"vsrc src 0 dc {{vin}} ac 1\n"
-            "vvdd vdd 0 {vdd}\n"
+            "vvdd vdd sup {vdd}\n"
+            "bsupply_line sup 0 v=v(slope)*(temper-v(tload))\n"
+            "vslope slope 0 dc 0\n"
+            f"vtload tload 0 dc {temp}\n"
             f".include {sim.ROOT / 'tb' / 'common' / 'macro.inc'}\n"
             f".param vin={in_volts} os={os_code} fc={fc_code}\n")
 
 
 class NgspiceTester(trim.Tester):
-    """One die in one ngspice session: a power-up transient, then readings by .op and .ac."""
+    """One die in one ngspice session: a power-up transient, then DC and AC readings."""
 
     def __init__(self, header, netlist, folder, temp=27.0, vdd=1.2, in_volts=IN_V, extra=""):
         self.header = Path(header).resolve()
@@ -95,18 +106,19 @@ class NgspiceTester(trim.Tester):
         levels = logic_levels(os_code, fc_code, self.vdd)
         self.logic = {}
         lines = [f"tester die at {self.temp} C, {self.vdd} V", f".include {self.header}",
-                 f".include {self.netlist}", filter_bench(self.in_volts, os_code, fc_code).strip(),
+                 f".include {self.netlist}", filter_bench(self.in_volts, os_code, fc_code, self.temp).strip(),
                  f".temp {self.temp}", f".param vdd={self.vdd}", f".options {READ_OPTIONS}"]
         if self.extra:
             lines.append(self.extra)
+        lines.append("vctl ctl 0 dc 1")
         for net, volts in state.items():
             if "." not in net:
                 continue
             if net in levels:
-                index = len(self.logic)
-                self.logic[net] = f"logic{index}"
-                lines.append(f".param logic{index}={levels[net]}")
-                lines.append(f".nodeset v({net})={{logic{index}}}")
+                bit = f"bit{len(self.logic)}"
+                self.logic[net] = bit
+                lines.append(f"v{bit} {bit} 0 dc {levels[net] / self.vdd:g}")
+                lines.append(f"bclamp_{bit} {net} 0 i=v(ctl)*{CLAMP_SIEMENS:g}*(v({net})-v({bit})*v(vdd))")
             elif LOGIC_NAME.search(net.rpartition(".")[2]):
                 raise sim.SimulationError(f"no logic level is known for {net}")
             else:
@@ -124,22 +136,27 @@ class NgspiceTester(trim.Tester):
         self.circuit = name
 
     def apply_codes(self):
-        """Carry the loaded deck to the present codes, logic nodesets with them."""
+        """Carry the loaded circuit to the present codes: code pins and logic clamps, no reload."""
         if self.loaded == self.codes:
             return
         os_code, fc_code = self.codes
-        commands = [f"alterparam os={os_code}", f"alterparam fc={fc_code}"]
-        levels = logic_levels(os_code, fc_code, self.vdd)
-        commands += [f"alterparam {param}={levels[net]}" for net, param in self.logic.items()]
-        self.session.send(commands + ["reset"])
+        commands = [f"alter vos{bit} dc={self.vdd * (os_code >> bit & 1):g}"
+                    for bit in range(trim.OS_BITS)]
+        commands += [f"alter vfc{bit} dc={self.vdd * (fc_code >> bit & 1):g}"
+                     for bit in range(trim.FC_BITS)]
+        levels = logic_levels(os_code, fc_code, 1.0)
+        commands += [f"alter v{bit} dc={levels[net]:g}" for net, bit in self.logic.items()]
+        self.session.send(commands)
         self.loaded = self.codes
 
     def check_logic(self):
         """Every inverter output must sit at its code's level, or the solution is another state."""
         levels = logic_levels(*self.codes, self.vdd)
         names = {f"l{k}": net for k, net in enumerate(self.logic)}
-        values = self.session.values(list(names), [f'echo "{key} = $&v({net})"'
-                                                  for key, net in names.items()])
+        commands = []
+        for key, net in names.items():
+            commands += [f"let {key} = v({net})[length(v({net})) - 1]", f'echo "{key} = $&{key}"']
+        values = self.session.values(list(names), commands)
         for key, net in names.items():
             if abs(values[key] - levels[net]) > LOGIC_MARGIN * self.vdd:
                 raise sim.SimulationError(f"{net} at {values[key]:.3f} V, expected {levels[net]:.2f} V "
@@ -152,33 +169,47 @@ class NgspiceTester(trim.Tester):
                   "temp": self.temp if temp is None else temp,
                   "in": self.in_volts if in_volts is None else in_volts}
         try:
-            for name in ("vdd", "in", "temp"):
-                self.sweep_condition(name, target[name])
+            self.sweep_supply_and_temp(target["vdd"], target["temp"])
+            self.sweep_input(target["in"])
         except sim.SimulationError as error:
             print(f"tester: no path from the previous conditions ({error}); powering up again",
                   flush=True)
             self.temp, self.vdd, self.in_volts = target["temp"], target["vdd"], target["in"]
             self.power_up()
 
-    def sweep_condition(self, name, value):
-        """Walk one condition to a value in small DC steps, then reload the die from there."""
-        present = {"vdd": self.vdd, "temp": self.temp, "in": self.in_volts}[name]
-        if abs(value - present) < 1e-9:
+    def sweep_supply_and_temp(self, vdd, temp):
+        """Walk supply and temperature together in steps of at most 20 mV and 5 K."""
+        rise, warming = vdd - self.vdd, temp - self.temp
+        if abs(rise) < 1e-9 and abs(warming) < 1e-9:
             return
-        source, step = {"vdd": ("vvdd", 0.02), "temp": ("temp", 5.0), "in": ("vsrc", 0.05)}[name]
-        count = max(1, math.ceil(abs(value - present) / step))
-        # Each point starts from the one before it, which a fresh .op cannot do
-        self.session.send([f"dc {source} {present:.6g} {value:.6g} {(value - present) / count:.9g}",
-                           "wrnodev present.ic", "destroy all"])
-        state = read_state((self.folder / "present.ic").read_text())
-        if name == "vdd":
-            self.vdd = value
-        elif name == "temp":
-            self.temp = value
+        # a step that divides the span exactly is not split by rounding
+        count = max(1, math.ceil(abs(rise) / 0.02 - 1e-9), math.ceil(abs(warming) / 5.0 - 1e-9))
+        if abs(warming) < 1e-9:
+            commands = [f"dc vvdd {self.vdd:.6g} {vdd:.6g} {rise / count:.9g}"]
         else:
-            self.in_volts = value
+            commands = [f"alter vslope dc={rise / warming:.9g}",
+                        f"dc temp {self.temp:.6g} {temp:.6g} {warming / count:.9g}"]
+        state = self.walk(commands)
+        self.vdd, self.temp = vdd, temp
         self.load(state)
         self.operating_point()
+
+    def sweep_input(self, value):
+        """Walk the input source in steps of at most 50 mV."""
+        if abs(value - self.in_volts) < 1e-9:
+            return
+        count = max(1, math.ceil(abs(value - self.in_volts) / 0.05 - 1e-9))
+        state = self.walk([f"dc vsrc {self.in_volts:.6g} {value:.6g} "
+                           f"{(value - self.in_volts) / count:.9g}"])
+        self.in_volts = value
+        self.load(state)
+        self.operating_point()
+
+    def walk(self, commands):
+        """The state at the end of a DC sweep; each point starts from the one before it,
+        which a fresh operating point cannot do."""
+        self.session.send(commands + ["wrnodev present.ic", "destroy all"])
+        return read_state((self.folder / "present.ic").read_text())
 
     def set_codes(self, os_code, fc_code):
         if not (0 <= os_code <= trim.OS_MAX and 0 <= fc_code <= trim.FC_MAX):
@@ -211,17 +242,24 @@ class NgspiceTester(trim.Tester):
         return values
 
     def read_point(self):
+        """A DC sweep of ctl from 1 to 0: the clamps start Newton, the last point is the die alone."""
         # echo keeps six digits, so take the difference inside ngspice
         return self.session.values(
             ["in_v", "out_v", "offset_v", "supply_a"],
-            ["op", "let offset_v = v(out) - v(in)", 'echo "in_v = $&v(in)"', 'echo "out_v = $&v(out)"',
-             'echo "offset_v = $&offset_v"', 'echo "supply_a = $&i(vvdd)"'])
+            ["destroy all", "dc vctl 1 0 -1", "let in_v = v(in)[1]", "let out_v = v(out)[1]",
+             "let offset_v = out_v - in_v", "let supply_a = i(vvdd)[1]", 'echo "in_v = $&in_v"',
+             'echo "out_v = $&out_v"', 'echo "offset_v = $&offset_v"', 'echo "supply_a = $&supply_a"'])
 
     def gain_db(self, frequency):
         return self.response([frequency])[0]
 
     def response(self, frequencies):
-        """Gain in dB against the reference tone, one entry per frequency."""
+        """Gain in dB against the reference tone, one entry per frequency.
+
+        The .ac's own operating point is solved with the logic clamps at ctl = 1, where each
+        carries no more than the inverter's own error; they load nets that are held by
+        inverters anyway.
+        """
         self.operating_point()
         points = [trim.REFERENCE_HZ] + list(frequencies)
         commands = []

@@ -2,7 +2,7 @@ HEILA supply power over the trim codes
 .include tb/common/macro.inc
 vsrc src 0 dc 0.6
 vvdd vdd 0 pwl(0 0 10u {vdd})
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+.options method=gear reltol=1e-4 abstol=1e-14 trtol=1
 
 .control
 let worst = 0

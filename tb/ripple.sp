@@ -4,7 +4,7 @@ HEILA average under 1 MHz inductor ripple
 vsrc low 0 dc 0.6
 vripple src low pwl(0 0 600u 0 600.25u 0.2 600.75u -0.2 601u 0) r=600u
 vvdd vdd 0 pwl(0 0 10u {vdd})
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+.options method=gear reltol=1e-4 abstol=1e-14 trtol=1
 
 .control
 save v(out) v(in) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.xbias.replica_source)

@@ -4,7 +4,7 @@ HEILA power-up
 vsrc src 0 dc {vin_high ? vdd-0.3 : 0.3}
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vramp ramp 0 {tramp}
-.options method=gear reltol=1e-5 abstol=1e-15 trtol=1
+.options method=gear reltol=1e-5 abstol=1e-14 trtol=1
 * Stop 0.6 ms after the ramp, which still shows a settling time beyond the 500 us row
 .tran 0.5u {tramp+0.6m} 0 1u uic
 

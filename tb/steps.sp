@@ -4,7 +4,7 @@ HEILA junction bias under full-range input steps
 * power-up at the top of the range, then down to 0.3 V in 1 us and back, as a load step would
 vsrc src 0 pwl(0 {vtop} 300u {vtop} 301u 0.3 800u 0.3 801u {vtop} 1300u {vtop})
 vvdd vdd 0 pwl(0 0 10u {vdd})
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+.options method=gear reltol=1e-4 abstol=1e-14 trtol=1
 
 .control
 save v(out) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.xbias.replica_source)

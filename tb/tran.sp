@@ -4,7 +4,7 @@ HEILA two tones from power-up
 vsrc low 0 dc 0.6 sin(0.6 0.1 1k)
 vtone src low sin(0 0.1 100k)
 vvdd vdd 0 pwl(0 0 10u {vdd})
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+.options method=gear reltol=1e-4 abstol=1e-14 trtol=1
 
 .control
 save v(out) v(xdut.rdy) i(vvdd)

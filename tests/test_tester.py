@@ -201,6 +201,61 @@ def test_same_point_is_read_once():
     assert tester.session.count > sent
 
 
+class Recorder(Answers):
+    """Answers that also keep every command sent."""
+
+    def __init__(self, answer):
+        super().__init__(answer)
+        self.sent = []
+
+    def send(self, commands, timeout=None):
+        self.sent += commands
+        return super().send(commands, timeout)
+
+
+def test_code_change_alters_pins_and_clamps():
+    tester = bare_tester(POINT)
+    tester.session = Recorder(POINT)
+    tester.logic = {"xdut.xdac.ostrue0": "bit0", "xdut.xdac.osbar0": "bit1",
+                    "xdut.xdac.ostrue5": "bit2", "xdut.xbias.fc1_bar": "bit3"}
+    tester.set_codes(0b000101, 0b0010)
+    tester.apply_codes()
+    sent = tester.session.sent
+    assert "alter vos0 dc=1.2" in sent and "alter vos1 dc=0" in sent and "alter vos2 dc=1.2" in sent
+    assert "alter vos5 dc=0" in sent and "alter vfc1 dc=1.2" in sent and "alter vfc0 dc=0" in sent
+    assert "alter vbit0 dc=1" in sent and "alter vbit1 dc=0" in sent
+    assert "alter vbit2 dc=0" in sent and "alter vbit3 dc=0" in sent
+    assert not any(command.startswith(("reset", "alterparam")) for command in sent)
+
+
+def test_reading_is_the_last_point_with_the_clamps_released():
+    tester = bare_tester(POINT)
+    tester.session = Recorder(POINT)
+    tester.offset()
+    sent = tester.session.sent
+    assert "dc vctl 1 0 -1" in sent
+    assert "let offset_v = out_v - in_v" in sent and "let out_v = v(out)[1]" in sent
+
+
+@pytest.mark.parametrize("temp, vdd, slope, sweep", [
+    (85.0, 1.08, "alter vslope dc=-0.00206896552", "dc temp 27 85 4.83333333"),
+    (-40.0, 1.32, "alter vslope dc=-0.00179104478", "dc temp 27 -40 -4.78571429"),
+    (27.0, 1.32, None, "dc vvdd 1.2 1.32 0.02"),
+])
+def test_supply_and_temperature_walk_together(tmp_path, temp, vdd, slope, sweep):
+    tester = bare_tester(POINT)
+    tester.session = Recorder(POINT)
+    tester.folder = tmp_path
+    (tmp_path / "present.ic").write_text(".ic v(xdut.n1) = 0.6\n")
+    loads = []
+    tester.load = loads.append
+    tester.sweep_supply_and_temp(vdd, temp)
+    sent = tester.session.sent
+    assert sweep in sent
+    assert (slope in sent) if slope else not any("vslope" in command for command in sent)
+    assert tester.vdd == vdd and tester.temp == temp and loads == [{"xdut.n1": 0.6}]
+
+
 def test_dead_bias_fails():
     with pytest.raises(trim.TrimError, match="bias did not start"):
         bare_tester(POINT.replace("-8.0e-06", "-2.0e-09")).offset()

@@ -27,3 +27,15 @@ sample 2 found no operating point at offset code 0 and failed source stepping in
 second power-up. dc_gain is a met row, so the detector keeps its 31 nA sink until the
 power-up transient is robust against such shifts, and the item stays open as
 rdy_hot_low_supply.
+
+The same change was tried again with the tester that changes codes through clamps and walks
+supply and temperature in one sweep, and with the power-up at abstol 1e-14
+(``doc/failures/tester-code-change.rst``). The offset bench at ss_cold, 85 C and 1.08 V
+gave its values in all twenty samples and the run without mismatch (worst trimmed offset
+2.83 mV, sample 11), the dcgain bench at ss_cold met dc_gain in all twenty samples, and
+the bias and start-up benches met their rows at every corner. The offset run at ff_hot,
+-40 C and 1.32 V with sample 2 again failed: its trim ends on cutoff code 0, the reading
+at offset code 0 and cutoff code 8 fails source stepping, and so does the operating point
+after a fresh power-up at those codes and conditions. Without the change that run gives
+its value, so the failure follows the detector, not the tester, and the sink stays at
+31 nA.
