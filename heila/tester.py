@@ -11,7 +11,7 @@ from heila import sim, trim
 from heila.session import Session
 
 IN_V = 0.6
-READ_OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-7 itl1=400"
+READ_OPTIONS = "reltol=1e-6 abstol=1e-12 vntol=1e-7 itl1=400"
 LOGIC_MARGIN = 0.1
 # Each inverter output inside the macro is held at its code's level by a conductance that the
 # control source ctl scales: 1 mS at ctl = 1 outweighs the inverter while Newton starts from the

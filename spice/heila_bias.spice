@@ -147,9 +147,9 @@ xlevel_pull5 level_stack4 vss level_stack5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $
 xlevel_pull6 level_stack5 vss level_stack6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull7 level_stack6 vss level_stack7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ one of eight
 xlevel_pull8 level_stack7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ top of the stack
-xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=1u l=10u ng=1 $ 31 nA, low DIBL as a replica sink stack
-xlevel_sink2 level_tail1 replica_gate level_tail2 vss sg13_lv_nmos w=1u l=10u ng=1 $ middle of the stack
-xlevel_sink3 level_tail2 replica_gate vss vss sg13_lv_nmos w=1u l=10u ng=1 $ bottom of the stack
+xlevel_sink1 supply_ok replica_gate level_tail1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ 16 nA, low DIBL as a replica sink stack; 31 nA outran the PMOS stack at ss, 85 C, 1.08 V and a high cutoff code
+xlevel_sink2 level_tail1 replica_gate level_tail2 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ middle of the stack
+xlevel_sink3 level_tail2 replica_gate vss vss sg13_lv_nmos w=0.5u l=10u ng=1 $ bottom of the stack
 xlevel_inverter_p supply_low supply_ok vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ long against crowbar current
 xlevel_inverter_n supply_low supply_ok vss vss sg13_lv_nmos w=0.15u l=2u ng=1 $ long against crowbar current
 

@@ -37,5 +37,14 @@ the bias and start-up benches met their rows at every corner. The offset run at 
 -40 C and 1.32 V with sample 2 again failed: its trim ends on cutoff code 0, the reading
 at offset code 0 and cutoff code 8 fails source stepping, and so does the operating point
 after a fresh power-up at those codes and conditions. Without the change that run gives
-its value, so the failure follows the detector, not the tester, and the sink stays at
-31 nA.
+its value.
+
+That operating point is not out of reach: the power-up state there differs from a 600 us
+power-up by at most 0.27 mV, and from it Newton converges in 15 iterations with abstol
+1e-12, but not with 1e-14 or 1e-15, where dynamic and true gmin stepping and source
+stepping all fail. Some current in the detector's PMOS stack at -40 C does not settle below
+ten femtoamperes. On the tt die, six readings (offset codes 32, 31, 0 and 63, cutoff codes
+3, 8 and 13) agree within 0.3 uV between abstol 1e-15, 1e-14, 1e-13 and 1e-12, which is a
+seven-hundredth of a code step. The tester's readings therefore run at abstol 1e-12, and
+the detector's sink is 16 nA again; the run at ff_hot, -40 C and 1.32 V with sample 2 then
+gives its value.

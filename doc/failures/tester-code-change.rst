@@ -98,3 +98,8 @@ With the three changes (and the 5 us step) the offset run at tt (85 C, 1.08 V) t
 where it took 33 s, with the same codes and figures within 0.1 uV; at ss_cold (85 C, 1.32 V, mismatch off and
 samples 1 to 4), at ff_hot (-40 C, 1.08 V, the same samples) and in the cutoff bench's seven
 runs at ss_cold, every code and figure is the old one within 0.1 uV or 0.0001 dB.
+
+The readings themselves (``READ_OPTIONS``) run at abstol 1e-12 in place of 1e-15: at ff_hot,
+-40 C and 1.32 V a current in the supply detector does not settle below ten femtoamperes,
+and the readings on the tt die agree within 0.3 uV from 1e-15 to 1e-12
+(``doc/failures/bias-rdy-hot-low-supply.rst``).
