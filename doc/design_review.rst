@@ -212,11 +212,12 @@ with its best figure.
    * - R17
      - One offset run started 31 ngspice processes and took 91 s, and CI 50 minutes.
      - blocks the CI time
-     - One ngspice session a die, codes changed inside it, row conditions reached by DC
-       sweeps.
+     - One ngspice session a die, codes changed inside it through logic clamps without a
+       netlist reload, supply and temperature reached together by one DC sweep.
      - The offset run time and CI time in the README, unit tests of the back end's
-       parsing, trim searches from a line through two readings (``tests/test_trim.py``). An
-       offset run still takes about 41 s of CPU (``doc/failures/tester-code-change.rst``).
+       parsing and of its code and condition commands (``tests/test_tester.py``), trim
+       searches from a line through two readings (``tests/test_trim.py``). An offset run
+       takes about 23 s of CPU, against 15 s (``doc/failures/tester-code-change.rst``).
    * - R18
      - tt, ``in`` at 0.9 V, 2 pF switched onto out at 20 kS/s after a reset to vdd/2:
        418 mV on the buffer's out-side junction.

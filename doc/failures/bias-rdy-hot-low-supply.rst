@@ -48,3 +48,5 @@ ten femtoamperes. On the tt die, six readings (offset codes 32, 31, 0 and 63, cu
 seven-hundredth of a code step. The tester's readings therefore run at abstol 1e-12, and
 the detector's sink is 16 nA again; the run at ff_hot, -40 C and 1.32 V with sample 2 then
 gives its value.
+In the CI run on commit 97a1a16 every one of the offset bench's 252 runs gave its value,
+dc_gain held at every corner with its 20 samples, and every other met row stayed met.

@@ -22,12 +22,13 @@ small" at node in at 746 us, so the bench keeps reltol=1e-5.
 The cost of abstol=1e-15 was found later: the start-up bench's transient at tt took 290 s
 of CPU with it and 25 s with abstol=1e-14, 20 s with the default 1e-12, each with the same
 figures to four digits; the time goes to iterations on nets whose currents are far below a
-femtoampere. The power-up, start-up, steps, ripple, two-tone, THD and power benches now run
-with abstol=1e-14 and the reltol, trtol and largest steps they had (the tester's power-up
-also with a largest step of 5 us, ``doc/failures/tester-code-change.rst``). All twelve
-start-up runs, the three steps, ripple and two-tone runs and the power and THD runs at tt
-completed, and each figure is the one of the last sign-off run within 0.1 mV for the
-junctions, 1 us for the settling times (190.4 us against 189.6 us for the 1 us ramp with in
-high at tt) and 0.03 dB for the two tones, except ripple_shift at ss_cold, which moved from
-7.4 uV to 8.5 uV, within the transient's accuracy for a shift of a few microvolts. The ADC sampling bench (``make adc``,
-outside CI) keeps abstol=1e-15 and its recorded figures.
+femtoampere. The power-up, start-up, steps, ripple, two-tone, THD and power benches now
+run with abstol=1e-14 and the reltol, trtol and largest steps they had (the tester's
+power-up keeps its 1 us largest step, ``doc/failures/tester-code-change.rst``). All
+twelve start-up runs, the three steps, ripple and two-tone runs and the power and THD runs
+at tt completed, and each figure is the one of the last sign-off run within 0.1 mV for the
+junctions, 1 us for the settling times (190.4 us against 189.6 us for the 1 us ramp with
+in high at tt) and 0.03 dB for the two tones, except ripple_shift at ss_cold, which moved
+from 7.4 uV to 8.5 uV, within the transient's accuracy for a shift of a few microvolts.
+The ADC sampling bench (``make adc``, outside CI) keeps abstol=1e-15 and its recorded
+figures.

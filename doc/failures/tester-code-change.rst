@@ -63,23 +63,23 @@ Once more, the code pins were driven by linear controlled sources from one swept
 voltage, so that a single DC sweep carries the die from the loaded code to the next with
 every step starting from the point before it. A direct step of two pins failed Newton,
 and a ramp in 20 steps fell into gmin stepping at every point between 45 % and 85 % of the
-pins' swing, 45 s and more for one code. A code change therefore still costs an expansion
-of the netlist, 1.2 s of the 36 s of an offset run.
+pins' swing, 45 s and more for one code. A code change therefore still cost an expansion
+of the netlist, 1.2 s of the 36 s of an offset run, until the clamps below.
 
 What worked
 -----------
 
 The code inverters' outputs are no longer nodesets. Each is tied to its code's level by a
 behavioural conductance, ``i = v(ctl) * 1 mS * (v(net) - bit * v(vdd))``, whose scale
-``ctl`` is a plain source. A code change alters the ten pin sources and the clamp bits, and
-a reading is a DC sweep of ``ctl`` from 1 to 0: the first point is solved from the deck's
-analog nodesets with the logic held where the code puts it, and the second starts from the
-first with the clamps carrying no current, so that the reading is of the die alone. No
-netlist is expanded again. On the tt die at 27 C and 1.2 V (codes 31, 0, 63 and cutoff codes 3
-and 13) each change took 22 to 34 Newton iterations, and the offsets agreed with the
-``alterparam`` and ``reset`` path within 0.14 uV. The ``.ac`` readings solve their own
-operating point with the clamps at ``ctl = 1``; at the 100 Hz and 10 kHz tones their gains
-agreed with the old path to the six digits printed (1e-5 dB).
+``ctl`` is a plain source. A code change alters the ten pin sources and the clamp bits,
+and a reading is a DC sweep of ``ctl`` from 1 to 0: the first point is solved from the
+deck's analog nodesets with the logic held where the code puts it, and the second starts
+from the first with the clamps carrying no current, so that the reading is of the die
+alone. No netlist is expanded again. On the tt die at 27 C and 1.2 V (codes 31, 0, 63 and
+cutoff codes 3 and 13) each change took 22 to 34 Newton iterations, and the offsets agreed
+with the ``alterparam`` and ``reset`` path within 0.14 uV. The ``.ac`` readings solve
+their own operating point with the clamps at ``ctl = 1``; at the 100 Hz and 10 kHz tones
+their gains agreed with the old path to the six digits printed (1e-5 dB).
 
 A supply and a temperature change now share one DC sweep of ``temp``, with the supply
 following a line in ``temper`` through a behavioural source in series with it, so a row's
@@ -87,17 +87,21 @@ conditions cost one reload rather than two. A sweep of ``temp`` after ``alter`` 
 supply, without a reload, failed at every point, since its first point is solved from the
 nodesets of the old supply; the reload from the sweep's last point stays.
 
-The power-up transient runs with abstol 1e-14 in place of 1e-15. Over 105 power-ups
-(three corners, mismatch off and samples 1 to 20, at 27 C and 1.2 V and at each corner's
-own conditions) every one ended with rdy high, as with the old settings, in 3740 Newton
-iterations on average; the old settings took 4740 on average over 45 of them. A largest step of 5 us in place of 1 us saved another
-tenth, but the power-up of ss_cold's mismatch sample 15 at 27 C then stopped with "timestep
-too small" at node ``in`` at 149 us, as it did not with 1 us, so the step stays 1 us.
+The power-up transient runs with abstol 1e-14 in place of 1e-15. Over 105 power-ups (three
+corners, mismatch off and samples 1 to 20, at 27 C and 1.2 V and at each corner's own
+conditions) every one ended with rdy high, as with the old settings, in 3740 Newton
+iterations on average; the old settings took 4740 on average over 45 of them. A largest
+step of 5 us in place of 1 us saved another tenth, but the power-up of ss_cold's mismatch
+sample 15 at 27 C then stopped with "timestep too small" at node ``in`` at 149 us, as it
+did not with 1 us, so the step stays 1 us.
 
 With the three changes (and the 5 us step) the offset run at tt (85 C, 1.08 V) took 17 s
-where it took 33 s, with the same codes and figures within 0.1 uV; at ss_cold (85 C, 1.32 V, mismatch off and
-samples 1 to 4), at ff_hot (-40 C, 1.08 V, the same samples) and in the cutoff bench's seven
-runs at ss_cold, every code and figure is the old one within 0.1 uV or 0.0001 dB.
+where it took 33 s, with the same codes and figures within 0.1 uV. At ss_cold (85 C,
+1.32 V, mismatch off and samples 1 to 4), at ff_hot (-40 C, 1.08 V, the same samples) and in
+the cutoff bench's seven runs at ss_cold, every code and figure was the old one within
+0.1 uV or 0.0001 dB. With the 1 us step the run at tt, mismatch sample 1, -40 C and 1.08 V
+takes 23 to 26 s against 36 s, and CI took 27 minutes and 11,032 CPU seconds where it took
+64 minutes and 25,482.
 
 The readings themselves (``READ_OPTIONS``) run at abstol 1e-12 in place of 1e-15: at ff_hot,
 -40 C and 1.32 V a current in the supply detector does not settle below ten femtoamperes,

@@ -39,40 +39,42 @@ Every figure below is from the schematic (the four blocks as hand-written or typ
 SPICE, the bias and the buffer with estimated wire loads, the drawn gm cell and DAC
 without them), except model_cutoff and model_trimmed_cutoff, which are the model's (its
 -3 dB frequency against the schematic's, and its 200 trimmed dice), made by `signoff run signoff/heila.toml` in the CI run of 2026-12-26
-recorded below, on commit 98abb58. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
+recorded below, on commit 97a1a16. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
 A range is over the row's conditions (ramps, supply and temperature) or its 20 mismatch
 samples. Rows that miss, or give no value somewhere, are listed with their reasons in
 `signoff/pending`. The drawn core's own rows follow the table.
 
 | row | tt | ss_cold | ff_hot | unit | status |
 |---|---|---|---|---|---|
+| offset_trimmed | 0.0098 to 1.567 | 0.01 to 2.884 | 0.0345 to 2.05 | mV | open |
+| offset_trim_range | -69.25 to 92.16 | -70.11 to 94.4 | -69.98 to 88.85 | % | open |
 | cutoff_typical | 0.931 |  |  | % | met |
-| cutoff_corners | 1.452 to 4.453 | 0.94 to 7.391 | 1.472 to 3.834 | % | met |
+| cutoff_corners | 1.452 to 4.453 | 0.94 to 7.391 | 1.471 to 3.834 | % | met |
 | cutoff_trim_step | 3.547 | 3.509 | 3.455 | % | met |
 | attenuation_1mhz | 83.22 | 92.37 | 75.49 | dB | met |
 | noise | 116.5 to 121.5 |  |  | uV | met |
 | dc_gain | 0.9996 to 1 | 0.9978 to 1.003 | 0.9955 to 0.9983 | V/V | met |
 | input_range_junction | 206.8 | 317.5 | 93.91 | mV | met |
-| power | 10.3 |  |  | uW | met |
+| power | 10.27 |  |  | uW | met |
 | function_typical | -0.0087 |  |  | dB | met |
-| function_corners | 37.98 | 38.48 | 34.13 | dB | met |
+| function_corners | 37.98 | 38.41 | 34.13 | dB | met |
 | buffer_phase_margin | 71.72 | 77.67 | 67.1 | deg | met |
-| startup_settle | 0 to 36.74 | 0 to 49.66 | 0 to 37.09 | us | met |
+| startup_settle | 0 to 36.67 | 0 to 49.66 | 0 to 37.14 | us | met |
 | startup_junction | 206.9 to 221.6 | 317.5 | 145.4 to 156.7 | mV | met |
-| model_cutoff | 1.543 | 1.493 | 1.559 | % | met |
+| model_cutoff | 1.543 | 1.494 | 1.559 | % | met |
 | thd | -59.77 |  |  | dBc | met |
-| cutoff_low | 1.487 | 6.208 | 4.139 | % | met |
-| cutoff_high | 4.402 | 54.8 | 1.323 | % | open |
+| cutoff_low | 1.489 | 6.208 | 4.139 | % | met |
+| cutoff_high | 4.401 | 54.8 | 1.322 | % | open |
 | butterworth_5k | 0.0494 | 0.2672 | 0.2097 | dB | open |
-| offset_drift | 0.0042 to 0.5426 | 0.0574 to 2.375 | 0.0144 to 0.6108 | mV | open |
+| offset_drift | 0.0044 to 0.5427 | 0.0577 to 2.374 | 0.0145 to 0.6107 | mV | open |
 | stopband | -50.69 | -57.66 | -42.93 | dB | open |
-| offset_tracking | 0.0002 to 1.669 |  |  | mV | open |
-| ripple_shift | 0.0621 | 0.0074 | 0.2026 | mV | met |
-| step_junction | 362.7 | 441 | 265.2 | mV | open |
-| step_settle_fall | 271.3 | 310.1 | 238.9 | us | met |
-| step_settle_rise | 204.9 | 255.9 | 203.9 | us | met |
-| startup_settle_high | 0 to 189.6 | 38.11 to 243.8 | 0 to 165.2 | us | met |
-| startup_junction_high | 197.9 to 206.6 | 278.5 to 278.6 | 145.9 to 172.6 | mV | met |
+| offset_tracking | 0.0003 to 1.669 |  |  | mV | open |
+| ripple_shift | 0.0621 | 0.0085 | 0.2025 | mV | met |
+| step_junction | 362.7 | 441.1 | 265.2 | mV | open |
+| step_settle_fall | 271.5 | 310.2 | 238.9 | us | met |
+| step_settle_rise | 205.1 | 255.7 | 204 | us | met |
+| startup_settle_high | 0 to 189.8 | 35.89 to 243.9 | 0 to 165.3 | us | met |
+| startup_junction_high | 197.9 to 206.6 | 278.4 to 278.6 | 145.9 to 172.4 | mV | met |
 | gm_gain | 86.08 | 86.44 | 74.52 | dB | met |
 | gm_cascode_pm | 65.5 | 64.24 | 72.25 | deg | met |
 | buffer_gain | 90 | 90.37 | 88.79 | dB | met |
@@ -83,13 +85,12 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 | buffer_phase_margin_low | 71.93 | 79.56 | 65.95 | deg | met |
 | buffer_phase_margin_high | 73.27 | 80.69 | 67.24 | deg | met |
 
-The offset rows offset_trimmed and offset_trim_range have no line in the table, because 7
-of their 240 runs give no value, all at ss_cold, 85 C and 1.08 V (rdy still low after the
-power-up in five, a power-up that stops with timestep too small at node `in` in two). From
-the other runs' outputs, the trimmed offset's worst is 1.57 mV at tt, 2.88 mV at ss_cold and
-2.05 mV at ff_hot against 1.5 mV, and the raw offset's mean +/- 3 sigma spans -69 to 92 %,
--70 to 94 % and -70 to 89 % of the DAC's half range against 75 %, each the widest of the
-four supply and temperature conditions. offset_drift (mismatch off) is worst at 85 C.
+Every offset run gives its value since the supply level detector's sink was halved
+(`doc/failures/bias-rdy-hot-low-supply.rst`). The trimmed offset's worst is 1.57 mV at tt,
+2.88 mV at ss_cold and 2.05 mV at ff_hot against 1.5 mV, each at 85 C, and the raw
+offset's mean +/- 3 sigma spans -69 to 92 %, -70 to 94 % and -70 to 89 % of the DAC's half
+range against 75 %, each the widest of the four supply and temperature conditions.
+offset_drift (mismatch off) is worst at 85 C.
 
 The drawn core, from `signoff run signoff/heila_core.toml` in the same CI run (gm cell and
 DAC extracted, C only, the bias and the buffer from their schematics): DRC clean and an LVS
@@ -112,25 +113,25 @@ runs at each corner's own supply and temperature in the same sign-off run
 
 ## Run times
 
-`make` on a fresh clone with an empty HOME took 88 s of wall time. The last whole
-`.ci/run`, on commit 98abb58 in a fresh clone with `shared/` beside it and an
-empty HOME on 2026-12-26, passed: both configurations ended SIGNOFF OPEN with every failure
-in `signoff/pending`, and their planted faults failed their rows. It took 64 minutes
-(3845 s) of wall time and 25,482 s of CPU time on 8 cores. CI aims at 30 minutes and about
-10,000 CPU seconds and meets neither. On a machine with two cores it would take about three and a half
-hours, over the 120 minutes that CI allows.
-
-The whole `.ci/run` before it, on commit fe2ef1e with the supply detector's sink halved,
-failed: the dcgain bench's power-up at ss_cold with mismatch sample 18 stopped with
-"timestep too small", so the met row dc_gain had a run without a value. That change was
-taken out (`doc/failures/bias-rdy-hot-low-supply.rst`).
+`make` on a fresh clone of commit 97a1a16 with an empty HOME took 38 s of wall time and
+123 s of CPU time. The last whole `.ci/run`, on commit 97a1a16 in a fresh clone
+with `shared/` beside it and an empty HOME on 2026-12-26, passed: both configurations ended
+SIGNOFF OPEN with every failure in `signoff/pending`, and their planted faults failed their
+rows. It took 27 minutes (1614 s) of wall time and 11,032 s of CPU time (10,894 s user,
+138 s system) on 8 cores. CI aims at 30 minutes, which it meets, and about 10,000 CPU
+seconds, which it misses by a tenth; on two cores its CPU time alone is 92 minutes, under
+the 120 minutes that CI allows (not run on two cores). Before the tester's code changes and
+transient tolerances of `doc/failures/tester-code-change.rst`, CI took 64 minutes and
+25,482 CPU seconds.
 
 An offset run powers up one die, runs the whole production trim in one ngspice session and
 reads the offset at the row's conditions. One run at tt (mismatch sample 1, -40 C and
-1.08 V) took 36 s of CPU: 14.3 s for the 300 us power-up transient (4656 Newton iterations,
-12.7 s of them in the kit's device evaluation), 17 s for 14 netlist expansions of about
-1.2 s each, one for every change of code or conditions, and 5 s for 15 operating points.
-The 15 s that the design review asks for is not met (`doc/failures/tester-code-change.rst`).
+1.08 V), run twice on an idle machine, took 23 and 26 s of CPU, where it took 36 s before:
+13 s for the 300 us power-up transient (3498 Newton iterations at abstol 1e-14), 13 readings
+of about 0.4 s, each a two-point DC sweep that releases the logic clamps, four AC readings,
+and two netlist reloads, one after the power-up and one after the sweep to the row's supply
+and temperature. Codes change without a reload. The 15 s that the design review asks for is
+not met (`doc/failures/tester-code-change.rst`).
 
 ## Commands
 
@@ -141,7 +142,7 @@ every failure listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, then runs the filter's short benches at tt side by side (ac, dcgain, noise, power, buffer, trimstep; each powers the filter up first) and prints their figures as a table (`build/report/figures_tt.md`); the start-up and two-tone transients, about 10 minutes at tt, run in `make check` |
+| `make` | installs the Python packages of `requirements.txt`, then runs the filter's short benches at tt side by side (ac, dcgain, noise, power, buffer, trimstep; each powers the filter up first) and prints their figures as a table (`build/report/figures_tt.md`); the start-up and two-tone transients, about 6 minutes of CPU at tt, run in `make check` |
 | `make check` | builds the gm/ID tables and the drawn core, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 These make targets are run by hand and their results are recorded in the documents:

@@ -66,7 +66,7 @@ whose cutoff is off. Check your tester's gain reading on a known response before
 
 ## Characteristics
 
-Every figure below is from the CI run of commit 98abb58 on 2026-12-26 (`signoff run
+Every figure below is from the CI run of commit 97a1a16 on 2026-12-26 (`signoff run
 signoff/heila.toml` and `signoff run signoff/heila_core.toml`). "schematic" is the four blocks
 as SPICE with estimated wire loads on the bias and the buffer. "layout" is the drawn gm
 cell and DAC, extracted with their capacitances, beside the bias and buffer schematics.
@@ -77,33 +77,35 @@ with their attempts.
 
 | row | limit | tt | ss_cold | ff_hot | unit | from | status |
 |---|---|---|---|---|---|---|---|
+| offset_trimmed | at most 1.5 | 0.0098 to 1.567 | 0.01 to 2.884 | 0.0345 to 2.05 | mV | schematic | open |
+| offset_trim_range | -75 to 75 | -69.25 to 92.16 | -70.11 to 94.4 | -69.98 to 88.85 | % | schematic | open |
 | cutoff_typical | at most 3 | 0.931 |  |  | % | schematic | met |
-| cutoff_corners | at most 12 | 1.452 to 4.453 | 0.94 to 7.391 | 1.472 to 3.834 | % | schematic | met |
+| cutoff_corners | at most 12 | 1.452 to 4.453 | 0.94 to 7.391 | 1.471 to 3.834 | % | schematic | met |
 | cutoff_trim_step | at most 5 | 3.547 | 3.509 | 3.455 | % | schematic | met |
 | attenuation_1mhz | at least 55 | 83.22 | 92.37 | 75.49 | dB | schematic | met |
 | noise | at most 250 | 116.5 to 121.5 |  |  | uV | schematic | met |
 | dc_gain | 0.98 to 1.02 | 0.9996 to 1 | 0.9978 to 1.003 | 0.9955 to 0.9983 | V/V | schematic | met |
 | input_range_junction | at most 400 | 206.8 | 317.5 | 93.91 | mV | schematic | met |
-| power | at most 50 | 10.3 |  |  | uW | schematic | met |
+| power | at most 50 | 10.27 |  |  | uW | schematic | met |
 | function_typical | -0.2 to 0.2 | -0.0087 |  |  | dB | schematic | met |
-| function_corners | at least 30 | 37.98 | 38.48 | 34.13 | dB | schematic | met |
+| function_corners | at least 30 | 37.98 | 38.41 | 34.13 | dB | schematic | met |
 | buffer_phase_margin | at least 60 | 71.72 | 77.67 | 67.1 | deg | schematic | met |
-| startup_settle | at most 500 | 0 to 36.74 | 0 to 49.66 | 0 to 37.09 | us | schematic | met |
+| startup_settle | at most 500 | 0 to 36.67 | 0 to 49.66 | 0 to 37.14 | us | schematic | met |
 | startup_junction | at most 400 | 206.9 to 221.6 | 317.5 | 145.4 to 156.7 | mV | schematic | met |
-| model_cutoff | at most 3 | 1.543 | 1.493 | 1.559 | % | schematic | met |
+| model_cutoff | at most 3 | 1.543 | 1.494 | 1.559 | % | schematic | met |
 | thd | at most -50 | -59.77 |  |  | dBc | schematic | met |
-| cutoff_low | at most 12 | 1.487 | 6.208 | 4.139 | % | schematic | met |
-| cutoff_high | at most 12 | 4.402 | 54.8 | 1.323 | % | schematic | open |
+| cutoff_low | at most 12 | 1.489 | 6.208 | 4.139 | % | schematic | met |
+| cutoff_high | at most 12 | 4.401 | 54.8 | 1.322 | % | schematic | open |
 | butterworth_5k | at most 0.15 | 0.0494 | 0.2672 | 0.2097 | dB | schematic | open |
-| offset_drift | at most 0.2 | 0.0042 to 0.5426 | 0.0574 to 2.375 | 0.0144 to 0.6108 | mV | schematic | open |
+| offset_drift | at most 0.2 | 0.0044 to 0.5427 | 0.0577 to 2.374 | 0.0145 to 0.6107 | mV | schematic | open |
 | stopband | at most -50 | -50.69 | -57.66 | -42.93 | dB | schematic | open |
-| offset_tracking | at most 0.6 | 0.0002 to 1.669 |  |  | mV | schematic | open |
-| ripple_shift | at most 0.3 | 0.0621 | 0.0074 | 0.2026 | mV | schematic | met |
-| step_junction | at most 400 | 362.7 | 441 | 265.2 | mV | schematic | open |
-| step_settle_fall | at most 500 | 271.3 | 310.1 | 238.9 | us | schematic | met |
-| step_settle_rise | at most 500 | 204.9 | 255.9 | 203.9 | us | schematic | met |
-| startup_settle_high | at most 500 | 0 to 189.6 | 38.11 to 243.8 | 0 to 165.2 | us | schematic | met |
-| startup_junction_high | at most 400 | 197.9 to 206.6 | 278.5 to 278.6 | 145.9 to 172.6 | mV | schematic | met |
+| offset_tracking | at most 0.6 | 0.0003 to 1.669 |  |  | mV | schematic | open |
+| ripple_shift | at most 0.3 | 0.0621 | 0.0085 | 0.2025 | mV | schematic | met |
+| step_junction | at most 400 | 362.7 | 441.1 | 265.2 | mV | schematic | open |
+| step_settle_fall | at most 500 | 271.5 | 310.2 | 238.9 | us | schematic | met |
+| step_settle_rise | at most 500 | 205.1 | 255.7 | 204 | us | schematic | met |
+| startup_settle_high | at most 500 | 0 to 189.8 | 35.89 to 243.9 | 0 to 165.3 | us | schematic | met |
+| startup_junction_high | at most 400 | 197.9 to 206.6 | 278.4 to 278.6 | 145.9 to 172.4 | mV | schematic | met |
 | gm_gain | at least 64 | 86.08 | 86.44 | 74.52 | dB | schematic | met |
 | gm_cascode_pm | at least 60 | 65.5 | 64.24 | 72.25 | deg | schematic | met |
 | buffer_gain | at least 66 | 90 | 90.37 | 88.79 | dB | schematic | met |
@@ -114,12 +116,10 @@ with their attempts.
 | buffer_phase_margin_low | at least 60 | 71.93 | 79.56 | 65.95 | deg | schematic | met |
 | buffer_phase_margin_high | at least 60 | 73.27 | 80.69 | 67.24 | deg | schematic | met |
 
-The offset rows give no line in the table, because 7 of their 240 runs give no value, all at
-ss_cold, 85 C and 1.08 V (rdy still low at the end of the tester's power-up in five
-samples, a power-up that stops with timestep too small in two). From the other runs, the trimmed offset is at most 1.57 mV at tt, 2.88 mV at
-ss_cold and 2.05 mV at ff_hot, against 1.5 mV. The untrimmed offset's mean +/- 3 sigma spans
--69 to 92 %, -70 to 94 % and -70 to 89 % of the DAC's half range, against 75 %. Both rows
-are open.
+Every offset run gives its value. The trimmed offset is at most 1.57 mV at tt, 2.88 mV at
+ss_cold and 2.05 mV at ff_hot, against 1.5 mV, each at 85 C. The untrimmed offset's mean
++/- 3 sigma spans -69 to 92 %, -70 to 94 % and -70 to 89 % of the DAC's half range,
+against 75 %. Both rows are open.
 
 The drawn core, extracted:
 
