@@ -41,7 +41,8 @@ Results
 -------
 
 Every figure is from the schematic with mismatch off, made on 2026-12-25 by
-``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``.
+``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``, except the bias bench
+at ss_cold_high and ss_passives_fast, run the same way on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +91,9 @@ Every figure is from the schematic with mismatch off, made on 2026-12-25 by
      - 0.0006 LSB
    * - bias
      - inversion coefficient of the core at code 15 (at most 0.1)
-     - not measured
+     - 0.038
      - 0.018
-     - not measured
+     - 0.047
      - 0.011
    * - trimstep
      - largest cutoff step (at most 5 %)
@@ -101,9 +102,12 @@ Every figure is from the schematic with mismatch off, made on 2026-12-25 by
      - 3.41 %
      - 3.49 %
 
-The bias bench's power-up transient stops with "timestep too small" at the core's gate
-net (xbias.core_gate) in both slow crossings: at 536 us on the 1 ms ramp at
-ss_cold_high, and at 9.7 us at ss_passives_fast. The whole filter's power-up with its 10 us
-ramp completed at both in the trimstep bench. The cause of the stop was not found. It is
-listed in ``signoff/pending`` as ``crossing_bias_startup``.
+The bias bench's power-up transient stopped with "timestep too small" at the core's gate
+net (xbias.core_gate) in both slow crossings, at 536 us on the 1 ms ramp at ss_cold_high and
+at 9.7 us at ss_passives_fast, while the supply detector's sink was 31 nA. With the sink at
+16 nA (``doc/failures/bias-rdy-hot-low-supply.rst``) both runs complete: rdy rises 199 us
+after a 1 us supply ramp and at 0.87 V of a 1 ms ramp at ss_cold_high, and 112 us after the
+1 us ramp and at 0.77 V of the 1 ms ramp at ss_passives_fast. The cause of the earlier stop
+was not found. The two bias figures in the table are from these runs; the other crossings'
+figures are from the runs before the sink change and were not repeated.
 The ADC sampling transient at the ss_cold_high crossing is a row of ``tb/adc.toml``.
