@@ -8,8 +8,8 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(out) v(in) v(xdut.inw) v(xdut.nf) v(xdut.n1) v(xdut.xgm1.source) v(xdut.xgm2.source) v(xdut.xgm3.source) v(xdut.xbuf.cs) v(xdut.xbias.replica_source)
-* The ripple's corners are breakpoints, so 0.1 us steps follow the triangle
-tran 0.1u 800u 0 0.1u uic
+* The ripple's corners are breakpoints that the steps land on, so a 1 us largest step follows the triangle
+tran 0.1u 800u 0 1u uic
 meas tran quiet avg v(out) from=500u to=600u
 meas tran loud avg v(out) from=700u to=800u
 let shift_mv = abs(loud - quiet)*1e3
