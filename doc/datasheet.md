@@ -66,7 +66,7 @@ whose cutoff is off. Check your tester's gain reading on a known response before
 
 ## Characteristics
 
-Every figure below is from the CI run of commit 97a1a16 on 2026-12-26 (`signoff run
+Every figure below is from the CI run of commit 931a756 on 2026-12-26 (`signoff run
 signoff/heila.toml` and `signoff run signoff/heila_core.toml`). "schematic" is the four blocks
 as SPICE with estimated wire loads on the bias and the buffer. "layout" is the drawn gm
 cell and DAC, extracted with their capacitances, beside the bias and buffer schematics.
@@ -100,7 +100,7 @@ with their attempts.
 | offset_drift | at most 0.2 | 0.0044 to 0.5427 | 0.0577 to 2.374 | 0.0145 to 0.6107 | mV | schematic | open |
 | stopband | at most -50 | -50.69 | -57.66 | -42.93 | dB | schematic | open |
 | offset_tracking | at most 0.6 | 0.0003 to 1.669 |  |  | mV | schematic | open |
-| ripple_shift | at most 0.3 | 0.0621 | 0.0085 | 0.2025 | mV | schematic | met |
+| ripple_shift | at most 0.3 | 0.0621 | 0.0084 | 0.2025 | mV | schematic | met |
 | step_junction | at most 400 | 362.7 | 441.1 | 265.2 | mV | schematic | open |
 | step_settle_fall | at most 500 | 271.5 | 310.2 | 238.9 | us | schematic | met |
 | step_settle_rise | at most 500 | 205.1 | 255.7 | 204 | us | schematic | met |
