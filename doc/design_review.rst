@@ -25,7 +25,10 @@ First review
      - The bias gives rdy, and transmission gates hold n1, nf and out at ``in`` while
        rdy is low.
      - ``startup`` bench, rows startup_settle and startup_junction at tramp 1 us and 1 ms
-       with ``in`` at 0.3 V, and the project rows at vdd - 0.3 V.
+       with ``in`` at 0.3 V, and the project rows at vdd - 0.3 V. rdy at ss, 85 C and
+       1.08 V with a high cutoff code: the offset bench's 20 samples there, which fail
+       with rdy low and give no value (``doc/failures/bias-rdy-hot-low-supply.rst``), and
+       the bias bench at the slow crossings (``doc/crossings.rst``).
    * - R2
      - With the gates at a fixed bias, V_SW and gm_b follow the input level, moving the
        cutoff by +20 % and -13 % over the range.

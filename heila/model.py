@@ -488,11 +488,21 @@ def bench_conditions():
 def probe_figures(header, netlist, state, nets, temp, vdd, folder, shares):
     """Block figures of the cells at one condition, from the probes alone."""
     figures, results = {}, {}
-    with Session(folder / "gm") as session:
-        (folder / "gm" / "probe.sp").write_text(
-            blockruns.probe_deck(header, netlist, state, nets, temp, vdd, "gm"))
-        progress(f"gm probes at {temp} C, {vdd} V")
-        session.send(["source probe.sp"])
+
+    def probe_session(kind, what):
+        """A session with the probe deck of one kind of block loaded."""
+        session = Session(folder / kind)
+        try:
+            (folder / kind / "probe.sp").write_text(
+                blockruns.probe_deck(header, netlist, state, nets, temp, vdd, kind))
+            progress(f"{what} at {temp} C, {vdd} V")
+            session.send(["source probe.sp"])
+        except BaseException:
+            session.close()
+            raise
+        return session
+
+    with probe_session("gm", "gm probes") as session:
         frequency, cells = blockruns.probe_admittances(session, folder / "gm")
         gm = {cell: -cells[(cell, "inp")][0, 2].real for cell in blockruns.CELLS}
         point = blockruns.probe_point(session, state, gm, "gm")
@@ -501,11 +511,7 @@ def probe_figures(header, netlist, state, nets, temp, vdd, folder, shares):
         if shares:
             results["noise_frequency"], results["density"] = blockruns.probe_noise(session, folder / "gm", "gm")
             results["shares"] = blockruns.offset_shares(session, netlist, state, gm, "gm")
-    with Session(folder / "buf") as session:
-        (folder / "buf" / "probe.sp").write_text(
-            blockruns.probe_deck(header, netlist, state, nets, temp, vdd, "buf"))
-        progress(f"buffer probe at {temp} C, {vdd} V")
-        session.send(["source probe.sp"])
+    with probe_session("buf", "buffer probe") as session:
         buffer_frequency, buffer = blockruns.buffer_admittance(session, folder / "buf")
         if not np.allclose(buffer_frequency, frequency):
             raise sim.SimulationError("buffer and gm probe sweeps differ in frequency")

@@ -292,24 +292,26 @@ def test_command_driven_by_a_tester(tmp_path):
     assert log.read_text().splitlines()[-1].startswith("result os=33 fc=11 after ")
 
 
-def test_command_simulated(tmp_path):
-    log = tmp_path / "die.log"
-    script = command("--log", str(log), "--simulate", "offset=0.9 cutoff=9e3",
+def simulated_command(log, settings):
+    """The command against its built-in simulated die: exit code, answer and progress."""
+    script = command("--log", str(log), "--simulate", settings,
                      stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     out, err = script.communicate(timeout=60)
     print(err)
-    assert script.returncode == trim.EXIT_TRIMMED
+    return script.returncode, out, err
+
+
+def test_command_simulated(tmp_path):
+    returncode, out, err = simulated_command(tmp_path / "die.log", "offset=0.9 cutoff=9e3")
+    assert returncode == trim.EXIT_TRIMMED
     assert out == "result os=31 fc=11\n"
     assert "trim: os=32 fc=8 read offset -> offset 2.160000e-04 V" in err
 
 
 def test_command_simulated_nan_fails(tmp_path):
     log = tmp_path / "die.log"
-    script = command("--log", str(log), "--simulate", "offset=0.9 fault=nan@2",
-                     stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    out, err = script.communicate(timeout=60)
-    print(err)
-    assert script.returncode == trim.EXIT_TESTER
+    returncode, out, _ = simulated_command(log, "offset=0.9 fault=nan@2")
+    assert returncode == trim.EXIT_TESTER
     assert out.startswith("fail offset at os=") and out.endswith(": 'nan' is not a finite number\n")
     assert log.read_text().splitlines()[-1] == out.strip()
     assert len(reading_lines(log.read_text())) == 2

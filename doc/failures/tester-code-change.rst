@@ -93,7 +93,9 @@ conditions) every one ended with rdy high, as with the old settings, in 3740 New
 iterations on average; the old settings took 4740 on average over 45 of them. A largest
 step of 5 us in place of 1 us saved another tenth, but the power-up of ss_cold's mismatch
 sample 15 at 27 C then stopped with "timestep too small" at node ``in`` at 149 us, as it
-did not with 1 us, so the step stays 1 us.
+did not with 1 us, so the step stays 1 us. trtol=3 and
+trtol=7 with abstol 1e-14 stopped with "timestep too small" in 15 and 46 of the same 105
+power-ups, so trtol stays 1.
 
 With the three changes (and the 5 us step) the offset run at tt (85 C, 1.08 V) took 17 s
 where it took 33 s, with the same codes and figures within 0.1 uV. At ss_cold (85 C,
