@@ -103,8 +103,8 @@ where it took 33 s, with the same codes and figures within 0.1 uV. At ss_cold (8
 the cutoff bench's seven runs at ss_cold, every code and figure was the old one within
 0.1 uV or 0.0001 dB. With the 1 us step the run at tt, mismatch sample 1, -40 C and 1.08 V
 takes 23 to 26 s against 36 s. CI took 27 minutes and 11,032 CPU seconds on commit
-97a1a16, and 23 minutes and 9,465 CPU seconds on commit 931a756 with the ripple bench's
-longer steps, where it took 64 minutes and 25,482.
+97a1a16, and 23 minutes and 9,465 CPU seconds on commit 931a756 (9,288 on f9f5a91) with the ripple
+bench's longer steps, where it took 64 minutes and 25,482.
 
 The readings themselves (``READ_OPTIONS``) run at abstol 1e-12 in place of 1e-15: at ff_hot,
 -40 C and 1.32 V a current in the supply detector does not settle below ten femtoamperes,

@@ -66,7 +66,7 @@ whose cutoff is off. Check your tester's gain reading on a known response before
 
 ## Characteristics
 
-Every figure below is from the CI run of commit 931a756 on 2026-12-26 (`signoff run
+Every figure below is from the CI run of commit f9f5a91 on 2026-12-26 (`signoff run
 signoff/heila.toml` and `signoff run signoff/heila_core.toml`). "schematic" is the four blocks
 as SPICE with estimated wire loads on the bias and the buffer. "layout" is the drawn gm
 cell and DAC, extracted with their capacitances, beside the bias and buffer schematics.
