@@ -23,7 +23,8 @@ typical: setup
 plots: setup
 	$(PYTHON) -m heila.plots
 
-# each block's shortest bench at the crossings of the ranges, once, outside CI
+# each block's shortest bench at the crossings of the ranges, and the trim search at the
+# passive crossings, once, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
 CROSSING_BENCHES := gm buf bias dac trimstep
 crossings: setup
@@ -34,6 +35,9 @@ crossings: setup
 	    > build/crossings/$${bench}_$$corner.txt 2>&1; \
 	  grep '^row ' build/crossings/$${bench}_$$corner.txt; \
 	done; done
+	signoff sim tb/crossings.toml cutoff --corner ss_passives_fast,ff_passives_slow --samples 0 \
+	  --at vdd=1.2 --at temp=27 > build/crossings/cutoff_trim.txt 2>&1
+	@grep '^row cutoff_trim_found_passives' build/crossings/cutoff_trim.txt
 
 gmid: setup build/gmid/tt.csv
 

@@ -41,8 +41,8 @@ Results
 -------
 
 Every figure is from the schematic with mismatch off, made on 2026-12-25 by
-``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``, except the bias bench
-at ss_cold_high and ss_passives_fast, run the same way on 2026-12-26.
+``signoff sim tb/crossings.toml BENCH --corner CORNER --samples 0``, except the bias bench,
+run the same way on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +92,9 @@ at ss_cold_high and ss_passives_fast, run the same way on 2026-12-26.
    * - bias
      - inversion coefficient of the core at code 15 (at most 0.1)
      - 0.038
-     - 0.018
+     - 0.030
      - 0.047
-     - 0.011
+     - 0.020
    * - trimstep
      - largest cutoff step (at most 5 %)
      - 3.65 %
@@ -102,12 +102,48 @@ at ss_cold_high and ss_passives_fast, run the same way on 2026-12-26.
      - 3.41 %
      - 3.49 %
 
-The bias bench's power-up transient stopped with "timestep too small" at the core's gate
-net (xbias.core_gate) in both slow crossings, at 536 us on the 1 ms ramp at ss_cold_high and
-at 9.7 us at ss_passives_fast, while the supply detector's sink was 31 nA. With the sink at
-16 nA (``doc/failures/bias-rdy-hot-low-supply.rst``) both runs complete: rdy rises 199 us
-after a 1 us supply ramp and at 0.87 V of a 1 ms ramp at ss_cold_high, and 112 us after the
-1 us ramp and at 0.77 V of the 1 ms ramp at ss_passives_fast. The cause of the earlier stop
-was not found. The two bias figures in the table are from these runs; the other crossings'
-figures are from the runs before the sink change and were not repeated.
+On a 1 us supply ramp rdy rises 61 us after the ramp at ff_hot_low, 112 us at
+ss_passives_fast, 117 us at ff_passives_slow and 199 us at ss_cold_high, which is 1 us
+inside the bias bench's 200 us window. On the 1 ms ramp it rises at 0.84, 0.77, 0.83 and
+0.87 V of the supply. The bench's power-up transient and its first operating point are
+sensitive to small changes of the bias resistor (``doc/failures/bias-rdy-hot-low-supply.rst``,
+``doc/failures/trim-rail-codes.rst``).
+
 The ADC sampling transient at the ss_cold_high crossing is a row of ``tb/adc.toml``.
+
+Trim search
+-----------
+
+The row cutoff_trim_found_passives of ``tb/crossings.toml`` runs the production trim at
+27 C and 1.2 V, as the tester does, with rppd and cap_cmim against the transistors. It is
+run by ``signoff sim tb/crossings.toml cutoff --corner ss_passives_fast,ff_passives_slow
+--samples 0 --at vdd=1.2 --at temp=27``, which ``make crossings`` includes, and these
+figures are from that run on 2026-12-26 (schematic, mismatch off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fc code
+     - gain at 10 kHz
+     - -3 dB point
+     - kept because
+   * - ss_passives_fast
+     - 0
+     - -2.796 dB
+     - 10.226 kHz, 2.26 % high
+     - the gain puts the cutoff 2.55 % from 10 kHz, within 3 %
+   * - ff_passives_slow
+     - 15
+     - -2.874 dB
+     - 10.182 kHz, 1.82 % high
+     - -3.01 dB lies between fc 14 and 15, nearer 15
+
+Both dice are trimmed. The ss_passives_fast die needs a code below 0, and its reading is
+only 0.45 % of cutoff inside the tolerance, so a die of that crossing whose cutoff at fc 0
+sits about 0.5 % higher is rejected. The 16 codes span a cutoff ratio of 1.52 at tt
+(trimstep bench), and these two dice need about 1.53.
+
+The same run prints the other cutoff rows at 27 C and 1.2 V. cutoff_high (19.3 % at
+ss_passives_fast) and butterworth_5k (0.225 dB at ss_passives_fast) miss there as they do
+at the sign-off corners, and are listed under those rows in ``signoff/pending``.

@@ -48,7 +48,8 @@ First review
      - A search on the sign alone leaves up to one code, and a rail code passes silently.
      - ships mistrimmed dice
      - The search compares the two codes either side of the sign change, code 32 is
-       centred, and a rail code or a residue above one step is a failure.
+       centred, and a rail code more than half a step from its target, or a residue above
+       one step, is a failure.
      - ``tests/test_trim.py`` and ``tests/test_trim_script.py`` (offsets of 0.1, 0.49, 0.51
        and 0.9 code of both signs, beyond full scale, swapped DAC sign, a gain reading off
        by a factor of 2, missing, garbled, NaN and wrong-unit readings, through the
@@ -272,3 +273,9 @@ with its best figure.
      - blocks attenuation_1mhz
      - Separate gate nets for gm1's two devices with the same DC. Done.
      - Rows attenuation_1mhz and stopband on the extracted core.
+   * - R25
+     - Passive crossings at 27 C: the cutoff search fails on fc 0 and fc 15, with both
+       dice within 3 %.
+     - rejects good dice
+     - Keep a rail code within half a step or 3 % of cutoff.
+     - Row cutoff_trim_found_passives, trim tests.

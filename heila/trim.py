@@ -21,6 +21,7 @@ FC_MAX = (1 << FC_BITS) - 1
 TARGET_DB = -10 * math.log10(2)
 TONE_HZ = 10e3
 REFERENCE_HZ = 100.0
+CUTOFF_TOLERANCE = 0.03
 
 EXIT_TRIMMED = 0
 EXIT_REJECTED = 1
@@ -140,35 +141,60 @@ def secant_crossing(value, top, start, what):
 
 
 def search_offset(counted, fc_code):
-    """Crossing of out - in through zero, then the better of the two codes beside it."""
+    """Crossing of out - in through zero, then the better of the two codes beside it.
+
+    A rail code is kept only within half a step of zero, as close as any code inside the range.
+    """
     low = secant_crossing(lambda c: counted.offset(c, fc_code), OS_MAX, OS_MID, "offset")
     if low == 0 and counted.offset(0, fc_code) >= 0:
         candidates = [0]
     else:
         candidates = [low, min(low + 1, OS_MAX)]
     best = min(candidates, key=lambda c: abs(counted.offset(c, fc_code)))
-    if best in (0, OS_MAX):
-        raise TrimError(f"offset search ended on rail code {best}", best, fc_code)
-    step = counted.offset(best + 1, fc_code) - counted.offset(best, fc_code)
+    lower = min(best, OS_MAX - 1)
+    step = counted.offset(lower + 1, fc_code) - counted.offset(lower, fc_code)
     if step <= 0:
         raise TrimError(f"offset does not rise with the code near {best} "
                         f"(step {step * 1e3:.3f} mV)", best, fc_code)
     residue = counted.offset(best, fc_code)
+    if best in (0, OS_MAX) and abs(residue) > step / 2:
+        raise TrimError(f"offset search ended on rail code {best}", best, fc_code)
     if abs(residue) > step:
         raise TrimError(f"offset {residue * 1e3:.3f} mV left at code {best}, more than one step",
                         best, fc_code)
     return best, residue, step
 
 
+def butterworth_cutoff(gain_db):
+    """Cutoff of a Butterworth pole pair whose gain at TONE_HZ is gain_db, or None if none has.
+
+    (TONE_HZ / cutoff)^4 is 10^(-gain_db / 10) - 1, taken in logarithms so that a reading far
+    down the slope does not overflow.
+    """
+    if gain_db >= 0:
+        return None
+    power = -gain_db / 10 * math.log(10)
+    return TONE_HZ * math.exp(-(power + math.log(-math.expm1(-power))) / 4)
+
+
 def search_cutoff(counted, os_code):
-    """The code whose tone gain is nearest -3.01 dB."""
+    """The code whose tone gain is nearest -3.01 dB.
+
+    A rail code is kept within half a step of the target, or where its reading puts the cutoff
+    within CUTOFF_TOLERANCE of TONE_HZ.
+    """
     low = secant_crossing(lambda c: counted.gain(os_code, c) - TARGET_DB, FC_MAX, FC_MID,
                           "tone gain")
     candidates = [low, min(low + 1, FC_MAX)]
     best = min(candidates, key=lambda c: abs(counted.gain(os_code, c) - TARGET_DB))
+    gain = counted.gain(os_code, best)
     if best in (0, FC_MAX):
-        raise TrimError(f"cutoff search ended on rail code {best}", os_code, best)
-    return best, counted.gain(os_code, best)
+        step = abs(gain - counted.gain(os_code, 1 if best == 0 else FC_MAX - 1))
+        cutoff = butterworth_cutoff(gain)
+        near = cutoff is not None and abs(cutoff / TONE_HZ - 1) <= CUTOFF_TOLERANCE
+        if abs(gain - TARGET_DB) > step / 2 and not near:
+            raise TrimError(f"cutoff search ended on rail code {best}", os_code, best)
+    return best, gain
 
 
 def trim(tester):

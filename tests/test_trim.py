@@ -55,6 +55,20 @@ def test_beyond_full_scale_fails():
         trim.trim(Die(raw_codes=-40))
 
 
+@pytest.mark.parametrize("raw, code", [(31.7, 0), (32.3, 0), (-30.7, 63), (-31.3, 63)])
+def test_offset_rail_code_within_half_a_step(raw, code):
+    result = trim.trim(Die(raw_codes=raw))
+    assert result.os_code == code
+    assert abs(result.offset_v) <= 0.5 * STEP + 1e-12
+
+
+@pytest.mark.parametrize("raw, rail", [(32.7, 0), (-31.7, 63)])
+def test_offset_beyond_half_a_step_past_the_rail_fails(raw, rail):
+    with pytest.raises(trim.TrimError, match=f"rail code {rail}") as error:
+        trim.trim(Die(raw_codes=raw))
+    assert error.value.os_code == rail
+
+
 def test_swapped_dac_sign_fails():
     with pytest.raises(trim.TrimError):
         trim.trim(Die(raw_codes=3.3, sign=-1))
@@ -77,6 +91,69 @@ def test_cutoff_nearest_of_two():
     # halfway in log between codes 8 and 9 leans to 9 by a hair
     result = trim.trim(Die(cutoff_hz=10e3 / 1.04 ** 0.6))
     assert result.fc_code == 9
+
+
+def placed(place, fc_step=0.04):
+    """A die whose 10 kHz point lies at a code, which may be a fraction or beyond the range."""
+    return Die(cutoff_hz=10e3 / (1 + fc_step) ** (place - trim.FC_MID), fc_step=fc_step)
+
+
+@pytest.mark.parametrize("place, code", [(14.8, 15), (15.2, 15), (0.2, 0), (-0.2, 0)])
+def test_cutoff_rail_code_within_half_a_step(place, code):
+    result = trim.trim(placed(place))
+    assert result.fc_code == code
+    assert abs(result.gain_db - trim.TARGET_DB) < 0.1
+
+
+@pytest.mark.parametrize("place, code", [(15.7, 15), (-0.7, 0)])
+def test_cutoff_rail_code_within_tolerance(place, code):
+    # 0.7 of a 4 % step beyond the rail leaves the cutoff 2.8 % from 10 kHz
+    assert trim.trim(placed(place)).fc_code == code
+
+
+@pytest.mark.parametrize("place, rail", [(15.9, 15), (-0.9, 0)])
+def test_cutoff_beyond_tolerance_past_the_rail_fails(place, rail):
+    # 0.9 of a step leaves 3.6 %
+    with pytest.raises(trim.TrimError, match=f"rail code {rail}") as error:
+        trim.trim(placed(place))
+    assert error.value.fc_code == rail
+
+
+def test_cutoff_rail_rules_apart():
+    # 10 % steps: 0.4 of a step past the crossing is 3.9 % but still the nearer code
+    assert trim.trim(placed(14.6, fc_step=0.10)).fc_code == 15
+    # 1 % steps: two steps beyond the rail are within 3 %, four are not
+    assert trim.trim(placed(17, fc_step=0.01)).fc_code == 15
+    with pytest.raises(trim.TrimError, match="rail code 15"):
+        trim.trim(placed(19, fc_step=0.01))
+    assert trim.trim(placed(-2, fc_step=0.01)).fc_code == 0
+    with pytest.raises(trim.TrimError, match="rail code 0"):
+        trim.trim(placed(-4, fc_step=0.01))
+
+
+@pytest.mark.parametrize("cutoff", [10e3, 12.5e3, 7.7e3])
+def test_butterworth_cutoff_known_answers(cutoff):
+    gain = -10 * math.log10(1 + (trim.TONE_HZ / cutoff) ** 4)
+    assert trim.butterworth_cutoff(gain) == pytest.approx(cutoff, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.0, 0.5])
+def test_butterworth_cutoff_without_a_cutoff(gain):
+    assert trim.butterworth_cutoff(gain) is None
+
+
+def test_butterworth_cutoff_far_down_the_slope():
+    # 80 dB a decade: 4000 dB down puts the cutoff 50 decades below the tone
+    assert trim.butterworth_cutoff(-4000.0) == pytest.approx(trim.TONE_HZ * 1e-50, rel=1e-6)
+
+
+def test_cutoff_rail_with_an_absurd_reading_fails():
+    class Deep(Die):
+        def gain_db(self, frequency):
+            return -4000.0 + self.codes[1]
+
+    with pytest.raises(trim.TrimError, match="rail code 15"):
+        trim.trim(Deep())
 
 
 def test_cutoff_out_of_range_fails():

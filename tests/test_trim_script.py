@@ -62,7 +62,15 @@ def test_offset_code_far_from_mid_scale(tmp_path, raw, code):
     assert run(tmp_path, f"offset={raw}")[1] == f"result os={code} fc=8"
 
 
-@pytest.mark.parametrize("raw, rail", [(31.6, 0), (40, 0), (-30.6, 63), (-40, 63)])
+@pytest.mark.parametrize("raw, code", [(31.6, 0), (32.4, 0), (-30.6, 63), (-31.4, 63)])
+def test_offset_rail_code_within_half_a_step(tmp_path, raw, code):
+    # zero lies between the rail and its neighbour, or less than half a step beyond the rail
+    exit_code, line, _ = run(tmp_path, f"offset={raw}")
+    assert exit_code == trim.EXIT_TRIMMED
+    assert line == f"result os={code} fc=8"
+
+
+@pytest.mark.parametrize("raw, rail", [(32.6, 0), (40, 0), (-31.6, 63), (-40, 63)])
 def test_beyond_full_scale_fails(tmp_path, raw, rail):
     exit_code, line, log = run(tmp_path, f"offset={raw}")
     assert exit_code == trim.EXIT_REJECTED
@@ -93,7 +101,29 @@ def test_cutoff_nearer_of_two(tmp_path, codes, code):
     assert run(tmp_path, f"cutoff={cutoff}")[1] == f"result os=32 fc={code}"
 
 
-@pytest.mark.parametrize("cutoff, rail", [(20e3, 0), (5e3, 15)])
+def cutoff_at(code):
+    """Cutoff at fc 8 of a die whose 10 kHz point lies at a code, on the simulated die's ratio."""
+    return 10e3 / simulated.RATIO ** (code - trim.FC_MID)
+
+
+@pytest.mark.parametrize("place, code", [(14.7, 15), (15.3, 15), (0.3, 0), (-0.3, 0)])
+def test_cutoff_rail_code_within_half_a_step(tmp_path, place, code):
+    # between the rail and its neighbour, nearer the rail, or less than half a step beyond it
+    exit_code, line, _ = run(tmp_path, f"cutoff={cutoff_at(place)}")
+    assert exit_code == trim.EXIT_TRIMMED
+    assert line == f"result os=32 fc={code}"
+
+
+@pytest.mark.parametrize("place, code", [(15.8, 15), (-0.8, 0)])
+def test_cutoff_rail_code_within_tolerance(tmp_path, place, code):
+    # 0.8 of a 3.5 % step beyond the rail leaves the cutoff 2.8 % from 10 kHz
+    exit_code, line, _ = run(tmp_path, f"cutoff={cutoff_at(place)}")
+    assert exit_code == trim.EXIT_TRIMMED
+    assert line == f"result os=32 fc={code}"
+
+
+@pytest.mark.parametrize("cutoff, rail", [(20e3, 0), (5e3, 15), (cutoff_at(-0.95), 0),
+                                          (cutoff_at(15.95), 15)])
 def test_cutoff_out_of_range_fails(tmp_path, cutoff, rail):
     exit_code, line, _ = run(tmp_path, f"cutoff={cutoff}")
     assert exit_code == trim.EXIT_REJECTED

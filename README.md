@@ -151,7 +151,7 @@ These make targets are run by hand and their results are recorded in the documen
 | `make layout` | writes `build/layout/heila_gm.gds` and `heila_dac.gds`, measures LU.b and the wide-metal spaces on them, and draws `doc/plots/` |
 | `make plots` | draws the datasheet's plots in `doc/img/` (trimmed response at each corner with the specification's mask, power-up, noise density) from the last `signoff run` of `make check` |
 | `make adc` | runs the ADC sampling transient of `tb/adc.toml` at tt, ss_cold and ff_hot |
-| `make crossings` | runs each block's shortest bench at the crossings of `tb/crossings.toml` (`doc/crossings.rst`) |
+| `make crossings` | runs each block's shortest bench at the crossings of `tb/crossings.toml`, and the production trim at the two passive crossings (`doc/crossings.rst`) |
 
 `.ci/run` installs the Python packages and runs `make check`, then prints
 `signoff/pending`. `signoff run` also applies the planted faults of `tests/faults/` to a copy

@@ -49,9 +49,11 @@ hold n1 and nf at in, so no well starts outside its range.
 You trim each die once, at 27 C and 1.2 V with in held at 0.6 V. With fc at 8, the offset
 code is searched from 32 on the sign of out - in, and the code beside the crossing with the
 smaller |out - in| is kept. At that offset code the cutoff code is searched for the 10 kHz
-gain, against 100 Hz, nearest -3.01 dB. The die fails, and no code is given, when a search
-ends on a rail code, when out - in does not rise with the offset code, or when the offset
-left exceeds one code step.
+gain, against 100 Hz, nearest -3.01 dB. A search may end on a rail code (os 0 or 63, fc 0
+or 15) when the reading there is within half a code step of its target, and the cutoff
+search also when the gain there puts the cutoff within 3 % of 10 kHz. The die fails, and no
+code is given, when a search ends on a rail code farther out, when out - in does not rise
+with the offset code, or when the offset left exceeds one code step.
 
 Your tester program runs `python3 -m heila.trim --log FILE` and answers its requests a line
 each (`set os=N fc=M`, `read offset`, `read gain 10000`). The script logs every reading

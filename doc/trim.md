@@ -17,19 +17,29 @@ trimmed on the tester gets the codes that the simulations assume.
    the crossing lies between two adjacent codes. A bisection step is taken whenever a
    pair of readings did not halve the bracket.
 3. Of the two codes beside the crossing, the one with the smaller |out - in| is kept.
+   Where the crossing lies beyond the range, the rail code (0 or 63) is the candidate.
 4. At that os code, the same search runs on the gain at 10 kHz against 100 Hz, and the fc
-   code whose gain is nearest -3.01 dB is kept.
+   code whose gain is nearest -3.01 dB is kept, in the same way.
 5. out - in is read once more at the final codes, and the codes are set on the die.
 
 A reading that was already made at the same codes is never requested again. On the
 simulated die below, a trim takes 6 to 9 readings.
 
+A code step is the difference of the readings at a code and its neighbour. A rail code
+(os 0 or 63, fc 0 or 15) is kept when its reading lies within half a step of the target,
+which is as close as a code inside the range is kept. This holds wherever the target lies
+between the rail code and its neighbour, nearer the rail. A cutoff rail code is also kept
+when its gain puts the cutoff of a Butterworth response within 3 % of 10 kHz, which is a
+gain from -2.761 to -3.283 dB at 10 kHz.
+
 The die fails, and no codes are given, in any of these cases:
 
-- a search ends on a rail code (os 0 or 63, fc 0 or 15),
+- the offset search ends on os 0 or 63 more than half a step from zero, so the DAC cannot
+  reach the die's offset,
+- the cutoff search ends on fc 0 or 15 more than half a step from -3.01 dB and with its
+  gain outside -2.761 to -3.283 dB,
 - out - in does not rise with the offset code, which is what a DAC of swapped sign gives,
-- the offset left at the chosen code, or after the cutoff trim, exceeds one code step
-  (the difference of the readings at the chosen code and the next one up).
+- the offset left at the chosen code, or after the cutoff trim, exceeds one code step.
 
 ## Running the script
 
