@@ -69,7 +69,7 @@ samples. Rows that miss, or give no value somewhere, are listed with their reaso
 | offset_drift | 0.0044 to 0.5427 | 0.0577 to 2.374 | 0.0145 to 0.6107 | mV | open |
 | stopband | -50.69 | -57.66 | -42.93 | dB | open |
 | offset_tracking | 0.0003 to 1.669 |  |  | mV | open |
-| ripple_shift | 0.0621 | 0.0084 | 0.2025 | mV | met |
+| ripple_shift | 0.0621 | 0.0084 | 0.2025 | mV | met on the schematic, fails with the drawn gm cells and DAC at tt |
 | step_junction | 362.7 | 441.1 | 265.2 | mV | open |
 | step_settle_fall | 271.5 | 310.2 | 238.9 | us | met |
 | step_settle_rise | 205.1 | 255.7 | 204 | us | met |
@@ -90,7 +90,11 @@ Every offset run gives its value since the supply level detector's sink was halv
 2.88 mV at ss_cold and 2.05 mV at ff_hot against 1.5 mV, each at 85 C, and the raw
 offset's mean +/- 3 sigma spans -69 to 92 %, -70 to 94 % and -70 to 89 % of the DAC's half
 range against 75 %, each the widest of the four supply and temperature conditions.
-offset_drift (mismatch off) is worst at 85 C.
+offset_drift (mismatch off) is worst at 85 C. ripple_shift is the schematic's. With the drawn
+gm cells and DAC extracted beside the bias and buffer schematics, the 1 MHz triangle moves
+the average of out by more than the row's 0.3 mV at tt, while the ripple left at out still
+meets attenuation_1mhz. The whole-filter benches run the schematic, so no sign-off row
+sees this, and it is listed in `signoff/pending`.
 
 The drawn core, from `signoff run signoff/heila_core.toml` in the same CI run (gm cell and
 DAC extracted, C only, the bias and the buffer from their schematics): DRC clean and an LVS

@@ -10,9 +10,9 @@ capacitor. You trim each die once on the tester, at 27 C and 1.2 V, with the pro
 
 | pin | kind | range | notes |
 |---|---|---|---|
-| vdd | supply | 1.08 to 1.32 V | |
+| vdd | supply | 1.08 to 1.32 V | must fall to 0 over 100 us or more |
 | vss | ground | 0 V | substrate |
-| in | analog input | 0.3 V to vdd - 0.3 V | from a source of 10 kOhm |
+| in | analog input | 0.3 V to vdd - 0.3 V | from a source of 10 kOhm, steady for the offset figures |
 | out | analog output | 0.3 V to vdd - 0.3 V | into 500 Ohm and 2 pF |
 | fc3..fc0 | static digital | 0 or vdd | cutoff code, 8 is mid-scale, higher is faster |
 | os5..os0 | static digital | 0 or vdd | offset code, 32 is mid-scale, higher raises out |
@@ -25,7 +25,8 @@ damps n1. With gm1 = gm2 = gm and equal node capacitances C, the cutoff is gm/C.
 filter's output inside the DC loop, and a two-stage Miller follower copies it to out, so
 the ADC's sampling kicks never reach the integrators. A 105 kHz RC ahead of gm1's well (490 kOhm into
 1.3 pF of MIM and the well's 1.75 pF) keeps the converter's 1 MHz ripple out of the
-bulk-driven pair.
+bulk-driven pair on the schematic. With the drawn gm cells and DAC, the ripple that still
+reaches the pair moves the average of out by more than ripple_shift's 0.3 mV at tt.
 
 Each transconductor is a pair of sg13_lv PMOS devices, each in its own n-well, with the
 signal on the wells. The gates of each pair come from a quarter-size replica whose well is
@@ -66,6 +67,18 @@ assume.
 Note that the script cannot tell a gain reading that is off by a factor of 2 from a die
 whose cutoff is off. Check your tester's gain reading on a known response before you trim.
 
+## Operating conditions
+
+The offset figures are for a steady input. On the drawn core, content on in between
+10 kHz and 1 MHz, such as a 100 kHz tone of 200 mVpp, shifts the average of out by more
+than the 1.5 mV offset limit. A converter that switches or bursts in that band, which is
+ordinary at light load, shows such a shift.
+
+vdd must fall to 0 over 100 us or more. A faster fall, such as one in 10 us, forward-biases
+the buffer pair's out-side source-well junction beyond 0.4 V at the cold corners, because
+out falls ahead of the supply while the pair's common source stays up on the nf-side well.
+The power-up rows ramp the supply up only.
+
 ## Characteristics
 
 Every figure below is from the CI run of commit f9f5a91 on 2026-12-26 (`signoff run
@@ -102,7 +115,7 @@ with their attempts.
 | offset_drift | at most 0.2 | 0.0044 to 0.5427 | 0.0577 to 2.374 | 0.0145 to 0.6107 | mV | schematic | open |
 | stopband | at most -50 | -50.69 | -57.66 | -42.93 | dB | schematic | open |
 | offset_tracking | at most 0.6 | 0.0003 to 1.669 |  |  | mV | schematic | open |
-| ripple_shift | at most 0.3 | 0.0621 | 0.0084 | 0.2025 | mV | schematic | met |
+| ripple_shift | at most 0.3 | 0.0621 | 0.0084 | 0.2025 | mV | schematic | met on the schematic, fails with the drawn gm cells and DAC at tt |
 | step_junction | at most 400 | 362.7 | 441.1 | 265.2 | mV | schematic | open |
 | step_settle_fall | at most 500 | 271.5 | 310.2 | 238.9 | us | schematic | met |
 | step_settle_rise | at most 500 | 205.1 | 255.7 | 204 | us | schematic | met |
