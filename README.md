@@ -39,7 +39,7 @@ Every figure below is from the schematic (the four blocks as hand-written or typ
 SPICE, the bias and the buffer with estimated wire loads, the drawn gm cell and DAC
 without them), except model_cutoff and model_trimmed_cutoff, which are the model's (its
 -3 dB frequency against the schematic's, and its 200 trimmed dice), made by `signoff run signoff/heila.toml` in the CI run of 2026-12-26
-recorded below, on commit f9f5a91. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
+recorded below, on commit 5bca6b2. "tt" is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 85 C.
 A range is over the row's conditions (ramps, supply and temperature) or its 20 mismatch
 samples. Rows that miss, or give no value somewhere, are listed with their reasons in
 `signoff/pending`. The drawn core's own rows follow the table.
@@ -117,15 +117,17 @@ runs at each corner's own supply and temperature in the same sign-off run
 
 ## Run times
 
-`make` on a fresh clone of commit f9f5a91 with an empty HOME took 35 s of wall time and
-115 s of CPU time. The last whole `.ci/run`, on commit f9f5a91 in a fresh clone with a copy
+`make` on a fresh clone of commit 5bca6b2 with an empty HOME took 55 s of wall time and
+203 s of CPU time. The last whole `.ci/run`, on commit 5bca6b2 in a fresh clone with a copy
 of `shared/` beside it, an empty HOME and CI=true on 2026-12-26, passed: both
 configurations ended SIGNOFF OPEN with every failure in `signoff/pending`, and their planted
-faults failed their rows. It took 23 minutes (1364 s) of wall time and 9,288 s of CPU time
-(9,163 s user, 124 s system) on 8 cores, within the 30 minutes and about 10,000 CPU seconds
-that CI aims at; on two cores its CPU time alone is 77 minutes, under the 120 minutes that
-CI allows (not run on two cores). Before the tester's code changes and transient tolerances
-of `doc/failures/tester-code-change.rst`, CI took 64 minutes and 25,482 CPU seconds.
+faults failed their rows. It took 37 minutes (2201 s) of wall time and 15,157 s of CPU time
+(14,971 s user, 186 s system) on 8 cores, which misses the 30 minutes and about 10,000 CPU
+seconds that CI aims at. On two cores its CPU time alone is about 126 minutes, over the 120
+minutes that CI allows (not run on two cores). The same work took 23 minutes and 9,288 CPU
+seconds on commit f9f5a91 earlier that day, and `make` 35 s and 115 s, so the machine ran
+1.6 to 1.8 times slower. The 252 offset runs take about 8,200 s of the total, and the three
+two-tone transients about 1,200 s.
 
 An offset run powers up one die, runs the whole production trim in one ngspice session and
 reads the offset at the row's conditions. One run at tt (mismatch sample 1, -40 C and

@@ -81,7 +81,7 @@ The power-up rows ramp the supply up only.
 
 ## Characteristics
 
-Every figure below is from the CI run of commit f9f5a91 on 2026-12-26 (`signoff run
+Every figure below is from the CI run of commit 5bca6b2 on 2026-12-26 (`signoff run
 signoff/heila.toml` and `signoff run signoff/heila_core.toml`). "schematic" is the four blocks
 as SPICE with estimated wire loads on the bias and the buffer. "layout" is the drawn gm
 cell and DAC, extracted with their capacitances, beside the bias and buffer schematics.
