@@ -118,7 +118,9 @@ Second review
        shifts the average output by about 3.5 mV.
      - breaks offset_trimmed in use
      - The 150 kHz RC ahead of gm1's well cuts the ripple at the well by 16 dB.
-     - ``ripple`` bench, project row ripple_shift.
+     - ``ripple`` bench, project row ripple_shift, on the schematic only. With the drawn
+       gm cells and DAC it is not run, and ripple_shift_drawn stands in
+       ``signoff/pending``.
    * - S3
      - With ``in`` at 0.9 V, out starting at 0 V forward-biases the buffer's out well
        once its tail turns on.
